@@ -1,51 +1,18 @@
 * Lahmon mod_sine: whole modulator, -6 dBFS sine at fs/256
 
-.include spice/integ1.spice
-.include spice/integ2.spice
-.include spice/lahmon.spice
+.include benches/host.sp
 
-.param tramp=1u tclk=500n tedge=1n
-
-* The whole-modulator runs use ngspice's default reltol rather than the 1e-4 of the block benches.
-* A 288-clock run then takes 3 minutes instead of 5, and the count at tt and 0.5 FS moved by one.
-* Gear integration, because trap rings across the falling clock edge at ff_hot with 0.3 ns steps
-* and flips rzlogic's q latch in about 10 clocks of 256; a 25 ps step under trap agrees with gear.
-.option reltol=1e-3 method=gear
-.param tfirst={tramp}
 .param amp_fs=0.5 fin=7812.5
 .param vamp={amp_fs*1.0}
 .csparam vin_fs={amp_fs}
 .csparam fin={fin}
-.csparam supply={vdd}
-.csparam tfirst={tfirst+tedge/2}
 
-* HOST SUPPLY AND REFERENCES
-vsup sup 0 pwl(0 0 {tramp} {vdd})
-rsup sup vdd 0.5
-vrefp refp_host 0 pwl(0 0 {tramp} {vrefp})
-rrefp refp_host vrefp 10
-vrefn refn_host 0 pwl(0 0 {tramp} {vrefn})
-rrefn refn_host vrefn 10
-iib vdd ibias pwl(0 0 {tramp} 5u)
-rib vdd ibias 10meg
-
-* SINE INPUT, CLOCK, TRIM CODE 16
+* SINE INPUT
 vcmhost cmhost 0 pwl(0 0 {tramp} {vcm})
 vinp inp_host cmhost sin(0 {vamp/2} {fin} {tfirst})
 rinp inp_host vinp 100
 vinn inn_host cmhost sin(0 {-vamp/2} {fin} {tfirst})
 rinn inn_host vinn 100
-vclk clk_host 0 pulse(0 {vdd} {tfirst} {tedge} {tedge} {tclk/2-tedge} {tclk})
-rclk clk_host clk 50
-vt4 t4 0 pwl(0 0 {tramp} {vdd})
-rt4 t4 trim4 1k
-rt3 0 trim3 1k
-rt2 0 trim2 1k
-rt1 0 trim1 1k
-rt0 0 trim0 1k
-
-xdut vdd 0 vinp vinn vrefp vrefn ibias clk trim4 trim3 trim2 trim1 trim0 dout lahmon
-cdout dout 0 50f
 
 .control
 set num_threads=1

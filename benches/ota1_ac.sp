@@ -1,5 +1,8 @@
 OTA1 in integrator 1 with its real load: gain, loop gains and margins
 
+.include spice/integ1.spice
+.include spice/integ2.spice
+
 * SUPPLIES AND BIAS
 vsup vdd 0 {vdd}
 vdut vdd vdd_ota1 0
@@ -46,12 +49,7 @@ rinn vinn0 vinn 50
 * INTEGRATOR 1
 * Wire loads as in integ1
 x1rc vinp vinn dac1p dac1n sump sumn int1p int1n vss int1_rc
-cwire1op int1p vss 170f
-cwire1on int1n vss 170f
-cwire1sp sump vss 25f
-cwire1sn sumn vss 25f
-cwire1dp dac1p vss 15f
-cwire1dn dac1n vss 15f
+x1wires int1p int1n sump sumn dac1p dac1n vss integ1_wires
 xdac1 vdd vss vrefp vrefn dac1p dac1n up upb dn dnb rz rzb dac_sw
 xota1 vdd_ota1 vss gate1p gate1n int1p int1n vcm1 ib1 trim4 trim3 trim2 trim1 trim0 ota1
 
@@ -85,12 +83,7 @@ ioutn 0 int1n dc 0 ac 0
 * INTEGRATOR 2
 * Wire loads as in integ2. With clk high the comparator's pair conducts, its larger input load.
 x2rc int1p int1n dac2p dac2n sum2p sum2n int2p int2n vss int2_rc
-cwire2op int2p vss 70f
-cwire2on int2n vss 70f
-cwire2sp sum2p vss 20f
-cwire2sn sum2n vss 20f
-cwire2dp dac2p vss 15f
-cwire2dn dac2n vss 15f
+x2wires int2p int2n sum2p sum2n dac2p dac2n vss integ2_wires
 xdac2 vdd vss vrefp vrefn dac2p dac2n up upb dn dnb rz rzb dac_sw
 xota2 vdd vss sum2n sum2p int2p int2n vcm2 ib2 ota2
 

@@ -40,39 +40,71 @@ C {lab_pin.sym} 620 -230 0 1 {name=l18 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 -200 0 0 {name=l19 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 620 -200 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {1:1 copies, 5 uA into each OTA's diode} 380 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 0 0 0 {name=Rcm1 W=1 L=345.94 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 800 -30 0 0 {name=l21 sig_type=std_logic lab=vrefp}
-C {lab_pin.sym} 800 30 0 0 {name=l22 sig_type=std_logic lab=vcm1}
-C {lab_pin.sym} 780 0 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 880 0 0 0 {name=Rcm2 W=1 L=345.94 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 880 -30 0 0 {name=l24 sig_type=std_logic lab=vcm1}
-C {lab_pin.sym} 880 30 0 0 {name=l25 sig_type=std_logic lab=vcm2}
-C {lab_pin.sym} 860 0 0 0 {name=l26 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 960 0 0 0 {name=Rcm3 W=1 L=345.94 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 960 -30 0 0 {name=l27 sig_type=std_logic lab=vcm2}
-C {lab_pin.sym} 960 30 0 0 {name=l28 sig_type=std_logic lab=vcm3}
-C {lab_pin.sym} 940 0 0 0 {name=l29 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1040 0 0 0 {name=Rcm4 W=1 L=345.94 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1040 -30 0 0 {name=l30 sig_type=std_logic lab=vcm3}
-C {lab_pin.sym} 1040 30 0 0 {name=l31 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1020 0 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1120 0 0 0 {name=Rcm5 W=1 L=345.94 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1120 -30 0 0 {name=l33 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1120 30 0 0 {name=l34 sig_type=std_logic lab=vcm4}
-C {lab_pin.sym} 1100 0 0 0 {name=l35 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=Rcm6 W=1 L=345.94 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 -30 0 0 {name=l36 sig_type=std_logic lab=vcm4}
-C {lab_pin.sym} 1200 30 0 0 {name=l37 sig_type=std_logic lab=vcm5}
-C {lab_pin.sym} 1180 0 0 0 {name=l38 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1280 0 0 0 {name=Rcm7 W=1 L=345.94 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1280 -30 0 0 {name=l39 sig_type=std_logic lab=vcm5}
-C {lab_pin.sym} 1280 30 0 0 {name=l40 sig_type=std_logic lab=vcm6}
-C {lab_pin.sym} 1260 0 0 0 {name=l41 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1360 0 0 0 {name=Rcm8 W=1 L=345.94 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1360 -30 0 0 {name=l42 sig_type=std_logic lab=vcm6}
-C {lab_pin.sym} 1360 30 0 0 {name=l43 sig_type=std_logic lab=vrefn}
-C {lab_pin.sym} 1340 0 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {vcm = (vrefp+vrefn)/2: 8 equal 112.75k units, 1.1 uA from the references} 800 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 800 0 0 0 {name=Rcm1_1 L=243.58 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 800 -30 0 0 {name=l9001 sig_type=std_logic lab=vrefp}
+C {lab_pin.sym} 800 30 0 0 {name=l9002 sig_type=std_logic lab=rcm1_1}
+C {lab_pin.sym} 780 0 0 0 {name=l9003 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 840 0 0 0 {name=Rcm1_2 L=243.58 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 840 -30 0 0 {name=l9004 sig_type=std_logic lab=rcm1_1}
+C {lab_pin.sym} 840 30 0 0 {name=l9005 sig_type=std_logic lab=vcm1}
+C {lab_pin.sym} 820 0 0 0 {name=l9006 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 880 0 0 0 {name=Rcm2_1 L=243.58 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 880 -30 0 0 {name=l9007 sig_type=std_logic lab=vcm1}
+C {lab_pin.sym} 880 30 0 0 {name=l9008 sig_type=std_logic lab=rcm2_1}
+C {lab_pin.sym} 860 0 0 0 {name=l9009 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 920 0 0 0 {name=Rcm2_2 L=243.58 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 920 -30 0 0 {name=l9010 sig_type=std_logic lab=rcm2_1}
+C {lab_pin.sym} 920 30 0 0 {name=l9011 sig_type=std_logic lab=vcm2}
+C {lab_pin.sym} 900 0 0 0 {name=l9012 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 960 0 0 0 {name=Rcm3_1 L=243.58 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 960 -30 0 0 {name=l9013 sig_type=std_logic lab=vcm2}
+C {lab_pin.sym} 960 30 0 0 {name=l9014 sig_type=std_logic lab=rcm3_1}
+C {lab_pin.sym} 940 0 0 0 {name=l9015 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1000 0 0 0 {name=Rcm3_2 L=243.58 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 -30 0 0 {name=l9016 sig_type=std_logic lab=rcm3_1}
+C {lab_pin.sym} 1000 30 0 0 {name=l9017 sig_type=std_logic lab=vcm3}
+C {lab_pin.sym} 980 0 0 0 {name=l9018 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1040 0 0 0 {name=Rcm4_1 L=243.58 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1040 -30 0 0 {name=l9019 sig_type=std_logic lab=vcm3}
+C {lab_pin.sym} 1040 30 0 0 {name=l9020 sig_type=std_logic lab=rcm4_1}
+C {lab_pin.sym} 1020 0 0 0 {name=l9021 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1080 0 0 0 {name=Rcm4_2 L=243.58 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1080 -30 0 0 {name=l9022 sig_type=std_logic lab=rcm4_1}
+C {lab_pin.sym} 1080 30 0 0 {name=l9023 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1060 0 0 0 {name=l9024 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1120 0 0 0 {name=Rcm5_1 L=243.58 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1120 -30 0 0 {name=l9025 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1120 30 0 0 {name=l9026 sig_type=std_logic lab=rcm5_1}
+C {lab_pin.sym} 1100 0 0 0 {name=l9027 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1160 0 0 0 {name=Rcm5_2 L=243.58 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1160 -30 0 0 {name=l9028 sig_type=std_logic lab=rcm5_1}
+C {lab_pin.sym} 1160 30 0 0 {name=l9029 sig_type=std_logic lab=vcm4}
+C {lab_pin.sym} 1140 0 0 0 {name=l9030 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1200 0 0 0 {name=Rcm6_1 L=243.58 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 -30 0 0 {name=l9031 sig_type=std_logic lab=vcm4}
+C {lab_pin.sym} 1200 30 0 0 {name=l9032 sig_type=std_logic lab=rcm6_1}
+C {lab_pin.sym} 1180 0 0 0 {name=l9033 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1240 0 0 0 {name=Rcm6_2 L=243.58 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1240 -30 0 0 {name=l9034 sig_type=std_logic lab=rcm6_1}
+C {lab_pin.sym} 1240 30 0 0 {name=l9035 sig_type=std_logic lab=vcm5}
+C {lab_pin.sym} 1220 0 0 0 {name=l9036 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1280 0 0 0 {name=Rcm7_1 L=243.58 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1280 -30 0 0 {name=l9037 sig_type=std_logic lab=vcm5}
+C {lab_pin.sym} 1280 30 0 0 {name=l9038 sig_type=std_logic lab=rcm7_1}
+C {lab_pin.sym} 1260 0 0 0 {name=l9039 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1320 0 0 0 {name=Rcm7_2 L=243.58 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1320 -30 0 0 {name=l9040 sig_type=std_logic lab=rcm7_1}
+C {lab_pin.sym} 1320 30 0 0 {name=l9041 sig_type=std_logic lab=vcm6}
+C {lab_pin.sym} 1300 0 0 0 {name=l9042 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1360 0 0 0 {name=Rcm8_1 L=243.58 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1360 -30 0 0 {name=l9043 sig_type=std_logic lab=vcm6}
+C {lab_pin.sym} 1360 30 0 0 {name=l9044 sig_type=std_logic lab=rcm8_1}
+C {lab_pin.sym} 1340 0 0 0 {name=l9045 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1400 0 0 0 {name=Rcm8_2 L=243.58 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1400 -30 0 0 {name=l9046 sig_type=std_logic lab=rcm8_1}
+C {lab_pin.sym} 1400 30 0 0 {name=l9047 sig_type=std_logic lab=vrefn}
+C {lab_pin.sym} 1380 0 0 0 {name=l9048 sig_type=std_logic lab=vss}
+T {vcm = (vrefp+vrefn)/2: 16 equal 56.4k units (W 1.41, the int1_rc unit), 1.1 uA from the references} 800 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=Ccm model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -30 0 0 {name=l45 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1500 30 0 0 {name=l46 sig_type=std_logic lab=vss}

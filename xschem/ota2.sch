@@ -145,16 +145,16 @@ C {lab_pin.sym} 20 1070 0 1 {name=l85 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -20 1100 0 0 {name=l86 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 1130 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1100 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {Rz 6.9k (W/L 1/20): zero near the
+T {Rz 6.9k (W/L 0.69/13.47): zero near the
 second pole} 260 870 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 300 1000 0 0 {name=RZ1 W=1 L=20 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 300 970 0 0 {name=l89 sig_type=std_logic lab=first_p}
-C {lab_pin.sym} 300 1030 0 0 {name=l90 sig_type=std_logic lab=zero_p}
-C {lab_pin.sym} 280 1000 0 0 {name=l91 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 300 1100 0 0 {name=RZ2 W=1 L=20 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 300 1070 0 0 {name=l92 sig_type=std_logic lab=first_n}
-C {lab_pin.sym} 300 1130 0 0 {name=l93 sig_type=std_logic lab=zero_n}
-C {lab_pin.sym} 280 1100 0 0 {name=l94 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 300 1000 0 0 {name=RZ1 L=13.47 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 300 970 0 0 {name=l9001 sig_type=std_logic lab=first_p}
+C {lab_pin.sym} 300 1030 0 0 {name=l9002 sig_type=std_logic lab=zero_p}
+C {lab_pin.sym} 280 1000 0 0 {name=l9003 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 300 1100 0 0 {name=RZ2 L=13.47 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 300 1070 0 0 {name=l9004 sig_type=std_logic lab=first_n}
+C {lab_pin.sym} 300 1130 0 0 {name=l9005 sig_type=std_logic lab=zero_n}
+C {lab_pin.sym} 280 1100 0 0 {name=l9006 sig_type=std_logic lab=vss}
 T {Cc 1.1 pF: gm1/Cc near 12 MHz at tt,
 above 8 MHz at every corner} 560 870 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1000 0 0 {name=CC1 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
@@ -163,15 +163,55 @@ C {lab_pin.sym} 600 1030 0 0 {name=l96 sig_type=std_logic lab=outp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1100 0 0 {name=CC2 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 1070 0 0 {name=l97 sig_type=std_logic lab=zero_n}
 C {lab_pin.sym} 600 1130 0 0 {name=l98 sig_type=std_logic lab=outn}
-T {CM sense 2 x 495k (W 0.69)} 860 870 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 900 1000 0 0 {name=RS1 W=0.69 L=1050 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 900 970 0 0 {name=l99 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 900 1030 0 0 {name=l100 sig_type=std_logic lab=cm_sense}
-C {lab_pin.sym} 880 1000 0 0 {name=l101 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 1100 0 0 {name=RS2 W=0.69 L=1050 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 900 1070 0 0 {name=l102 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 900 1130 0 0 {name=l103 sig_type=std_logic lab=cm_sense}
-C {lab_pin.sym} 880 1100 0 0 {name=l104 sig_type=std_logic lab=vss}
+T {CM sense 2 x 495k (6 units W 0.69 each)} 860 870 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 900 1000 0 0 {name=RS1_1 L=174.06 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 900 970 0 0 {name=l9007 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 900 1030 0 0 {name=l9008 sig_type=std_logic lab=rs1_1}
+C {lab_pin.sym} 880 1000 0 0 {name=l9009 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 940 1000 0 0 {name=RS1_2 L=174.06 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 940 970 0 0 {name=l9010 sig_type=std_logic lab=rs1_1}
+C {lab_pin.sym} 940 1030 0 0 {name=l9011 sig_type=std_logic lab=rs1_2}
+C {lab_pin.sym} 920 1000 0 0 {name=l9012 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 980 1000 0 0 {name=RS1_3 L=174.06 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 980 970 0 0 {name=l9013 sig_type=std_logic lab=rs1_2}
+C {lab_pin.sym} 980 1030 0 0 {name=l9014 sig_type=std_logic lab=rs1_3}
+C {lab_pin.sym} 960 1000 0 0 {name=l9015 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1020 1000 0 0 {name=RS1_4 L=174.06 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 1020 970 0 0 {name=l9016 sig_type=std_logic lab=rs1_3}
+C {lab_pin.sym} 1020 1030 0 0 {name=l9017 sig_type=std_logic lab=rs1_4}
+C {lab_pin.sym} 1000 1000 0 0 {name=l9018 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1060 1000 0 0 {name=RS1_5 L=174.06 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 1060 970 0 0 {name=l9019 sig_type=std_logic lab=rs1_4}
+C {lab_pin.sym} 1060 1030 0 0 {name=l9020 sig_type=std_logic lab=rs1_5}
+C {lab_pin.sym} 1040 1000 0 0 {name=l9021 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1100 1000 0 0 {name=RS1_6 L=174.06 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 1100 970 0 0 {name=l9022 sig_type=std_logic lab=rs1_5}
+C {lab_pin.sym} 1100 1030 0 0 {name=l9023 sig_type=std_logic lab=cm_sense}
+C {lab_pin.sym} 1080 1000 0 0 {name=l9024 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 900 1100 0 0 {name=RS2_1 L=174.06 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 900 1070 0 0 {name=l9025 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 900 1130 0 0 {name=l9026 sig_type=std_logic lab=rs2_1}
+C {lab_pin.sym} 880 1100 0 0 {name=l9027 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 940 1100 0 0 {name=RS2_2 L=174.06 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 940 1070 0 0 {name=l9028 sig_type=std_logic lab=rs2_1}
+C {lab_pin.sym} 940 1130 0 0 {name=l9029 sig_type=std_logic lab=rs2_2}
+C {lab_pin.sym} 920 1100 0 0 {name=l9030 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 980 1100 0 0 {name=RS2_3 L=174.06 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 980 1070 0 0 {name=l9031 sig_type=std_logic lab=rs2_2}
+C {lab_pin.sym} 980 1130 0 0 {name=l9032 sig_type=std_logic lab=rs2_3}
+C {lab_pin.sym} 960 1100 0 0 {name=l9033 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1020 1100 0 0 {name=RS2_4 L=174.06 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 1020 1070 0 0 {name=l9034 sig_type=std_logic lab=rs2_3}
+C {lab_pin.sym} 1020 1130 0 0 {name=l9035 sig_type=std_logic lab=rs2_4}
+C {lab_pin.sym} 1000 1100 0 0 {name=l9036 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1060 1100 0 0 {name=RS2_5 L=174.06 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 1060 1070 0 0 {name=l9037 sig_type=std_logic lab=rs2_4}
+C {lab_pin.sym} 1060 1130 0 0 {name=l9038 sig_type=std_logic lab=rs2_5}
+C {lab_pin.sym} 1040 1100 0 0 {name=l9039 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1100 1100 0 0 {name=RS2_6 L=174.06 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 1100 1070 0 0 {name=l9040 sig_type=std_logic lab=rs2_5}
+C {lab_pin.sym} 1100 1130 0 0 {name=l9041 sig_type=std_logic lab=cm_sense}
+C {lab_pin.sym} 1080 1100 0 0 {name=l9042 sig_type=std_logic lab=vss}
 T {200 fF across each sense resistor
 cancels the sense node's pole} 1160 870 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1000 0 0 {name=CS1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
@@ -192,13 +232,21 @@ C {lab_pin.sym} 1520 1070 0 1 {name=l113 sig_type=std_logic lab=cm_error}
 C {lab_pin.sym} 1480 1100 0 0 {name=l114 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1520 1130 0 1 {name=l115 sig_type=std_logic lab=cm_source_n}
 C {lab_pin.sym} 1520 1100 0 1 {name=l116 sig_type=std_logic lab=vss}
-T {RE 270k between the split tails:
+T {RE 270k (3 units W 0.35) between the split tails:
 loop crossing 0.7 to 1.0 MHz, 71 deg
 or more} 1760 870 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 1000 0 0 {name=RE W=0.35 L=270 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1800 970 0 0 {name=l117 sig_type=std_logic lab=cm_source_p}
-C {lab_pin.sym} 1800 1030 0 0 {name=l118 sig_type=std_logic lab=cm_source_n}
-C {lab_pin.sym} 1780 1000 0 0 {name=l119 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 1000 0 0 {name=RE_1 L=89.37 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 970 0 0 {name=l9043 sig_type=std_logic lab=cm_source_p}
+C {lab_pin.sym} 1800 1030 0 0 {name=l9044 sig_type=std_logic lab=re_1}
+C {lab_pin.sym} 1780 1000 0 0 {name=l9045 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1840 1000 0 0 {name=RE_2 L=89.37 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1840 970 0 0 {name=l9046 sig_type=std_logic lab=re_1}
+C {lab_pin.sym} 1840 1030 0 0 {name=l9047 sig_type=std_logic lab=re_2}
+C {lab_pin.sym} 1820 1000 0 0 {name=l9048 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1880 1000 0 0 {name=RE_3 L=89.37 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1880 970 0 0 {name=l9049 sig_type=std_logic lab=re_2}
+C {lab_pin.sym} 1880 1030 0 0 {name=l9050 sig_type=std_logic lab=cm_source_n}
+C {lab_pin.sym} 1860 1000 0 0 {name=l9051 sig_type=std_logic lab=vss}
 T {CMFB diodes lvt W/L 7/2, so the 1:1
 copy in MM holds} 2060 870 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 1000 0 0 {name=MD1 L=2 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
