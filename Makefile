@@ -3,7 +3,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/lahmon.toml
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist sim test signoff clean
+.PHONY: all netlist layout sim test signoff clean
 
 all: netlist
 
@@ -14,12 +14,23 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	xschem -n -s -q -x --rcfile xschem/xschemrc -o $(@D) -N $(@F) $< >$(@D)/$*.xschem.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subckt in $@"; cat $(@D)/$*.xschem.log; exit 1; }
 
+LAYOUTS := ota1 int1_rc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+# Each script draws its cell and writes the GDS in the same Magic run.
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.magic.log 2>&1 || { tail -20 $*.magic.log; exit 1; }
+	@test -s $@ || { echo "no GDS from $<"; tail -20 $(@D)/$*.magic.log; exit 1; }
+
 sim: netlist
 	$(PYTHON) -m lahmon.sim
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: netlist
+test: netlist layout
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "--- signoff/pending"; cat signoff/pending
