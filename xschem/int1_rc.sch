@@ -63,31 +63,31 @@ C {lab_pin.sym} 120 170 0 0 {name=l9034 sig_type=std_logic lab=rdacp2_1}
 C {lab_pin.sym} 120 230 0 0 {name=l9035 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 100 200 0 0 {name=l9036 sig_type=std_logic lab=vss}
 T {Rdac1 = Rin1/2: 4 of the same units, so the half-period RZ pulse gets the input's weight} 0 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=Cip1_1 model=cap_mim_m3_1 W=23.88 L=23.88 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=Cip1_1 model=cap_mim_m3_1 W=23.32 L=23.32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 0 {name=l9037 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 0 430 0 0 {name=l9038 sig_type=std_logic lab=outp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 40 400 0 0 {name=Cip1_2 model=cap_mim_m3_1 W=23.88 L=23.88 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 40 400 0 0 {name=Cip1_2 model=cap_mim_m3_1 W=23.32 L=23.32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 40 370 0 0 {name=l9039 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 40 430 0 0 {name=l9040 sig_type=std_logic lab=outp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 80 400 0 0 {name=Cip2_1 model=cap_mim_m3_1 W=23.88 L=23.88 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 80 400 0 0 {name=Cip2_1 model=cap_mim_m3_1 W=23.32 L=23.32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 80 370 0 0 {name=l9041 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 80 430 0 0 {name=l9042 sig_type=std_logic lab=outp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 120 400 0 0 {name=Cip2_2 model=cap_mim_m3_1 W=23.88 L=23.88 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 400 0 0 {name=Cip2_2 model=cap_mim_m3_1 W=23.32 L=23.32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 120 370 0 0 {name=l9043 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 120 430 0 0 {name=l9044 sig_type=std_logic lab=outp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 160 400 0 0 {name=Cip3_1 model=cap_mim_m3_1 W=23.88 L=23.88 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 400 0 0 {name=Cip3_1 model=cap_mim_m3_1 W=23.32 L=23.32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 160 370 0 0 {name=l9045 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 160 430 0 0 {name=l9046 sig_type=std_logic lab=outp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=Cip3_2 model=cap_mim_m3_1 W=23.88 L=23.88 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=Cip3_2 model=cap_mim_m3_1 W=23.32 L=23.32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 370 0 0 {name=l9047 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 200 430 0 0 {name=l9048 sig_type=std_logic lab=outp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 400 0 0 {name=Cip4_1 model=cap_mim_m3_1 W=23.88 L=23.88 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 400 0 0 {name=Cip4_1 model=cap_mim_m3_1 W=23.32 L=23.32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 240 370 0 0 {name=l9049 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 240 430 0 0 {name=l9050 sig_type=std_logic lab=outp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 280 400 0 0 {name=Cip4_2 model=cap_mim_m3_1 W=23.88 L=23.88 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 400 0 0 {name=Cip4_2 model=cap_mim_m3_1 W=23.32 L=23.32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 280 370 0 0 {name=l9051 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 280 430 0 0 {name=l9052 sig_type=std_logic lab=outp}
-T {Ci1 9.24 pF: 8 units of 1.155 pF (23.88 um a side, within the 30 um generator), drawn in common centroid with the other side; top plate on the summing node, bottom plate on the low-impedance output} 0 460 0 0 0.2 0.2 {}
+T {Ci1 9.24 pF: 8 units of 1.10 pF (23.32 um a side) and 0.41 pF of fringe between the plates that the extracted layout adds, drawn in common centroid with the other side; top plate on the summing node, bottom plate on the low-impedance output} 0 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 700 0 0 0 {name=Rinn1_1 L=243.58 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 700 -30 0 0 {name=l9053 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 700 30 0 0 {name=l9054 sig_type=std_logic lab=rinn1_1}
@@ -138,28 +138,28 @@ C {lab_pin.sym} 820 170 0 0 {name=l9086 sig_type=std_logic lab=rdacn2_1}
 C {lab_pin.sym} 820 230 0 0 {name=l9087 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 800 200 0 0 {name=l9088 sig_type=std_logic lab=vss}
 T {Rdac1 = Rin1/2: 4 of the same units, so the half-period RZ pulse gets the input's weight} 700 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 400 0 0 {name=Cin1_1 model=cap_mim_m3_1 W=23.88 L=23.88 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 400 0 0 {name=Cin1_1 model=cap_mim_m3_1 W=23.32 L=23.32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 370 0 0 {name=l9089 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 700 430 0 0 {name=l9090 sig_type=std_logic lab=outn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 400 0 0 {name=Cin1_2 model=cap_mim_m3_1 W=23.88 L=23.88 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 740 400 0 0 {name=Cin1_2 model=cap_mim_m3_1 W=23.32 L=23.32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 740 370 0 0 {name=l9091 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 740 430 0 0 {name=l9092 sig_type=std_logic lab=outn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 400 0 0 {name=Cin2_1 model=cap_mim_m3_1 W=23.88 L=23.88 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 400 0 0 {name=Cin2_1 model=cap_mim_m3_1 W=23.32 L=23.32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 780 370 0 0 {name=l9093 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 780 430 0 0 {name=l9094 sig_type=std_logic lab=outn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 820 400 0 0 {name=Cin2_2 model=cap_mim_m3_1 W=23.88 L=23.88 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 400 0 0 {name=Cin2_2 model=cap_mim_m3_1 W=23.32 L=23.32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 820 370 0 0 {name=l9095 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 820 430 0 0 {name=l9096 sig_type=std_logic lab=outn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 860 400 0 0 {name=Cin3_1 model=cap_mim_m3_1 W=23.88 L=23.88 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 860 400 0 0 {name=Cin3_1 model=cap_mim_m3_1 W=23.32 L=23.32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 860 370 0 0 {name=l9097 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 860 430 0 0 {name=l9098 sig_type=std_logic lab=outn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 400 0 0 {name=Cin3_2 model=cap_mim_m3_1 W=23.88 L=23.88 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 400 0 0 {name=Cin3_2 model=cap_mim_m3_1 W=23.32 L=23.32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 370 0 0 {name=l9099 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 900 430 0 0 {name=l9100 sig_type=std_logic lab=outn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 940 400 0 0 {name=Cin4_1 model=cap_mim_m3_1 W=23.88 L=23.88 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 940 400 0 0 {name=Cin4_1 model=cap_mim_m3_1 W=23.32 L=23.32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 940 370 0 0 {name=l9101 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 940 430 0 0 {name=l9102 sig_type=std_logic lab=outn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 400 0 0 {name=Cin4_2 model=cap_mim_m3_1 W=23.88 L=23.88 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 400 0 0 {name=Cin4_2 model=cap_mim_m3_1 W=23.32 L=23.32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 980 370 0 0 {name=l9103 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 980 430 0 0 {name=l9104 sig_type=std_logic lab=outn}
-T {Ci1 9.24 pF: 8 units of 1.155 pF (23.88 um a side, within the 30 um generator), drawn in common centroid with the other side; top plate on the summing node, bottom plate on the low-impedance output} 700 460 0 0 0.2 0.2 {}
+T {Ci1 9.24 pF: 8 units of 1.10 pF (23.32 um a side) and 0.41 pF of fringe between the plates that the extracted layout adds, drawn in common centroid with the other side; top plate on the summing node, bottom plate on the low-impedance output} 700 460 0 0 0.2 0.2 {}
