@@ -7,13 +7,14 @@ xwires outp outn sump sumn dacp dacn vss integ1_wires
 .ends integ1
 
 * ESTIMATED WIRE LOADS
-* Ci1's bottom plate (16 x 570 um2 of met3) and the route to integ2 sit on each output.
-* The loop-gain benches place the same subcircuit, so both see one set of loads.
+* Only the wires outside the drawn cells: OTA1 to int1_rc and on to integ2 on the outputs,
+* OTA1's gates to int1_rc's summing nodes, and the DAC switches to int1_rc. Ci1's bottom
+* plate and the wiring inside int1_rc come with its extracted netlist.
 .subckt integ1_wires outp outn sump sumn dacp dacn vss
-cwire_outp outp vss 170f
-cwire_outn outn vss 170f
-cwire_sump sump vss 25f
-cwire_sumn sumn vss 25f
-cwire_dacp dacp vss 15f
-cwire_dacn dacn vss 15f
+cwire_outp outp vss 30f
+cwire_outn outn vss 30f
+cwire_sump sump vss 10f
+cwire_sumn sumn vss 10f
+cwire_dacp dacp vss 10f
+cwire_dacn dacn vss 10f
 .ends integ1_wires
