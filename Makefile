@@ -3,7 +3,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/lahmon.toml
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist layout sim test signoff clean
+.PHONY: all netlist layout sim crossings test signoff clean
 
 all: netlist
 
@@ -27,6 +27,10 @@ build/layout/%.gds: layout/%.tcl
 
 sim: netlist
 	$(PYTHON) -m lahmon.sim
+
+# Once, outside CI: every block bench at the crossings of the ranges, into doc/crossings.rst.
+crossings: netlist layout
+	$(PYTHON) -m lahmon.crossings
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

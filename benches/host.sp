@@ -5,6 +5,7 @@
 .include spice/lahmon.spice
 
 .param tramp=1u tclk=500n tedge=1n
+.param duty=0.5 bias_current=5u
 .param tfirst={tramp}
 .csparam supply={vdd}
 .csparam tfirst={tfirst+tedge/2}
@@ -22,11 +23,11 @@ vrefp refp_host 0 pwl(0 0 {tramp} {vrefp})
 rrefp refp_host vrefp 10
 vrefn refn_host 0 pwl(0 0 {tramp} {vrefn})
 rrefn refn_host vrefn 10
-iib vdd ibias pwl(0 0 {tramp} 5u)
+iib vdd ibias pwl(0 0 {tramp} {bias_current})
 rib vdd ibias 10meg
 
 * CLOCK AND TRIM CODE 16
-vclk clk_host 0 pulse(0 {vdd} {tfirst} {tedge} {tedge} {tclk/2-tedge} {tclk})
+vclk clk_host 0 pulse(0 {vdd} {tfirst} {tedge} {tedge} {tclk*duty-tedge} {tclk})
 rclk clk_host clk 50
 vt4 t4 0 pwl(0 0 {tramp} {vdd})
 rt4 t4 trim4 1k
