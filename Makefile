@@ -3,7 +3,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/lahmon.toml
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist layout sim crossings test signoff clean
+.PHONY: all netlist layout pictures sim crossings test signoff clean
 
 all: netlist
 
@@ -24,6 +24,10 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.magic.log 2>&1 || { tail -20 $*.magic.log; exit 1; }
 	@test -s $@ || { echo "no GDS from $<"; tail -20 $(@D)/$*.magic.log; exit 1; }
+
+# The layout pictures in doc/ are drawn from the built GDS by layout/picture.py.
+pictures: layout
+	for cell in $(LAYOUTS); do $(PYTHON_EXE) layout/picture.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 sim: netlist
 	$(PYTHON) -m lahmon.sim

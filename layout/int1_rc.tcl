@@ -148,7 +148,7 @@ pin vss metal1 0 [expr {$top_edge + 1.7}] 0.6
 # metal5 straps, bottom plates (outputs) on metal3, and each side's rows meet at its own edge.
 set cap_columns 4
 set cap_x0 [expr {$ring_x + 20.0 + $cap_side / 2.0}]
-set cap_y0 [expr {$sum_y(n) - 10.0 - 1.5 * $cap_pitch}]
+set cap_y0 [expr {-1.5 * $cap_pitch}]
 set rows {p n n p}
 # The generator's bottom plate (metal3) overhangs the capm by 0.93 um on x and 0.2 um on y,
 # and its capm sits 0.73 um left of the cell's origin.
