@@ -97,3 +97,22 @@ Whole modulator
   128, and so does gear at the usual step, so the modulator decks now use gear. No circuit was changed.
 - **Parameter name clash.** `.csparam vdd` clashes with the node vdd in `$&vdd`, so the deck failed to
   write its parameters. The supply is exported as `supply`.
+
+Layout
+------
+
+- **Devices off their planned places.** Magic's device generators put the new instance's corner,
+  not its origin, at the cursor box, so every strap of the first int1_rc missed its resistor pad and
+  LVS found 26 open resistors. The scripts now move each instance so that its origin lands on the
+  planned point (place_device in layout/int1_rc.tcl).
+- **Capacitor plates shorted by a metal3 sheet.** A metal3 rectangle drawn over a whole row of Ci1
+  units merged with each unit's capm in the flattened layout and shorted the top plates to the
+  bottom plates. Metal3 is now drawn only in the gaps between the units' bottom plates.
+- **Ci1 larger than drawn.** The extracted int1_rc carries 0.40 pF between each summing node and
+  its output beyond the MIM model's area term (fringe from the top plate and its straps to the
+  bottom plate), 4.5 % of Ci1. The units were cut from 23.88 um to 23.32 um a side in the schematic
+  and the script, and the extracted total is 9.21 pF against the 9.24 pF planned (signoff extract at
+  commit 326adf7).
+- **Port pads too close.** The metal2 pads of the left-hand ports, 0.6 um square on a 0.7 um track
+  pitch, broke the 0.14 um metal2 spacing rule in both Magic and KLayout. The tracks are now 0.8 um
+  apart.
