@@ -111,7 +111,7 @@ Layout
 - **Ci1 larger than drawn.** The extracted int1_rc carries 0.40 pF between each summing node and
   its output beyond the MIM model's area term (fringe from the top plate and its straps to the
   bottom plate), 4.5 % of Ci1. The units were cut from 23.88 um to 23.32 um a side in the schematic
-  and the script, and the extracted total is 9.21 pF against the 9.24 pF planned (signoff extract at
+  and the script, and the extracted total is 9.22 pF against the 9.24 pF planned (signoff extract at
   commit 326adf7).
 - **Port pads too close.** The metal2 pads of the left-hand ports, 0.6 um square on a 0.7 um track
   pitch, broke the 0.14 um metal2 spacing rule in both Magic and KLayout. The tracks are now 0.8 um
