@@ -48,7 +48,9 @@ Blocks
 
 Every leaf is an xschem schematic under xschem/ with the reason for each size beside the device. The
 levels above (integ1, integ2, lahmon) are hand-written SPICE under spice/ and carry the estimated wire
-loads, so that the leaves stay clean for layout versus schematic.
+loads, so that the leaves stay clean for layout versus schematic. Every poly resistor is res_high_po at
+one of the kit's drawn widths (0.35, 0.69 or 1.41 µm here), made of equal units so that matched halves
+can be interdigitated, and every MIM unit is at most 30 µm a side.
 
 .. list-table::
    :header-rows: 1
@@ -64,10 +66,11 @@ loads, so that the leaves stay clean for layout versus schematic.
      - ota1's topology scaled down, no trim
      - vdd vss inp inn outp outn vcm ibias
    * - int1_rc
-     - Rin1 (4 units of 112.75 kΩ), Rdac1 (2 units), Ci1 (4 units of 2.31 pF), both sides
+     - Rin1 (8 units of 56.4 kΩ, res_high_po 1.41 µm), Rdac1 (4 of the same units), Ci1 (8 units of
+       23.32 µm, with the drawn fringe 9.22 pF), both sides
      - inp inn dacp dacn sump sumn outp outn vss
    * - int2_rc
-     - Rin2 (4 units), Rdac2 (8 units of 117.45 kΩ), Ci2, both sides
+     - Rin2 (8 units of 56.4 kΩ), Rdac2 (16 units of 58.7 kΩ), Ci2 (2 units of 26.16 µm), both sides
      - inp inn dacp dacn sump sumn outp outn vss
    * - dac_sw
      - transmission gates from each DAC node to vrefp and vrefn, and the rz short
