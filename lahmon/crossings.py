@@ -101,7 +101,8 @@ def write_doc(results, commit, day, path=DOC):
              "block benches named below once through ``signoff sim`` on the configuration in",
              "crossings/crossings.toml, with the netlists that signoff/lahmon.toml names (the drawn cells",
              "extracted). The status column is signoff's own. Mismatch samples were left out (``--samples 0``),",
-             "so the trimmed-offset rows are not run here.", ""]
+             "so the trimmed-offset rows are not run here. The OTA supply-current rows and the power row are",
+             "budgets at the typical corner only, so their status at another crossing is for information.", ""]
     for case, rows, error in results:
         lines += [case.title, "-" * len(case.title), ""]
         kind = "The specification's rows apply here." if case.rows_bind else \
