@@ -95,6 +95,15 @@ lclose2p close2p sum2p 1e9
 lclose2n close2n sum2n 1e9
 xcomp vdd vss int2p int2n clk q qb comp
 
+* TAIL REPLICA
+* One tail finger outside the OTA, with its gate and drain copied from cm_gate and tail by
+* controlled sources, so it draws nothing from the OTA and its vdsat is a tail finger's. The
+* tail's own device is never probed, because an extracted netlist renames it.
+ereplica_gate replica_gate 0 xota2.cm_gate 0 1
+ereplica_drain replica_drain 0 xota2.tail 0 1
+xreplica replica_drain replica_gate vss vss sky130_fd_pr__nfet_01v8 L=1 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
++ nrd=0.0414 nrs=0.0414 sa=0 sb=0 sd=0
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -102,7 +111,7 @@ set wr_vecnames
 
 * OPERATING POINT
 op
-let tail_margin_v = @m.xota2.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xota2.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+let tail_margin_v = v(xota2.tail) - v(vss) - @m.xreplica.msky130_fd_pr__nfet_01v8[vdsat]
 let idd_ua = 1e6 * (i(vdut) + @iota2[current] + (v(vdd) - v(ib2)) / 10e6)
 echo "tail_margin_v = $&tail_margin_v"
 echo "idd_ua = $&idd_ua"
