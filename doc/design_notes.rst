@@ -38,6 +38,52 @@ OTA1 and OTA2
   mode by 13 mV to 21 mV. L = 3 on the error amplifier's diodes brings it to 0 mV to 18 mV.
 - **Duplicate instance names.** Two devices shared a name and ngspice accepted it silently. They were
   renamed, and the netlists are now checked device for device against the intended list.
+- **Gain margin short at the slow corners.** Integrator 1's loop had 5.3 dB of gain margin at ss_cold
+  and 5.8 dB at ss_hot against 6 dB. Its gain fell only from -2.3 dB to -5.6 dB between 30 MHz and
+  100 MHz, and the phase crossed -180° at 100 MHz on that shelf. The shelf is the nulling resistor's
+  path. Above 1/(2π Rz Cc), 26 MHz at ss_cold, Cc no longer isolates Rz, so the first stage's current
+  reaches the output through Rz and the loop gain tends to β gm1 (Rz - 1/gm2). We changed one value at
+  a time in a copy of ota1_ac at ss_cold (commit ecb69b9). The gain margin followed Rz and, through
+  gm2, the push-pull coupling CA. Cc moved mainly the phase margin, and Ci1 and the pair's gate-drain
+  capacitance hardly moved either.
+
+  ====================================================  ===========  ============  ===================
+  Change                                                Gain margin  Phase margin  Loop gain at 50 MHz
+  ====================================================  ===========  ============  ===================
+  none (Rz 0.69/5.21, Cc 29 x 29, CA 20 x 20)           5.3 dB       70.9°         -3.9 dB
+  Rz length x 0.5                                       9.5 dB       60.0°         -7.5 dB
+  Rz length x 1.5                                       2.0 dB       70.1°         -0.6 dB
+  Cc area x 0.7                                         4.8 dB       51.7°         -3.0 dB
+  Cc area x 1.3                                         5.4 dB       81.8°         -4.3 dB
+  CA area x 0.5                                         6.2 dB       69.4°         -4.6 dB
+  CA area x 2                                           4.7 dB       71.8°         -3.4 dB
+  Ci1 x 0.8                                             5.5 dB       73.1°         -4.1 dB
+  Ci1 x 1.2                                             5.2 dB       69.3°         -3.7 dB
+  50 fF from each gate to the other side's first stage  5.9 dB       71.5°         -4.2 dB
+  ====================================================  ===========  ============  ===================
+
+  Rz is now 0.69/3.5 (2.17 kΩ at tt, was 2.98 kΩ), which lowers the shelf, and Cc is 30 x 30 (1.82 pF,
+  was 1.70 pF) to win back part of the phase margin that the zero gave at ff_hot. A shorter Rz trades
+  gain margin at ss_cold for phase margin at ff_hot, because Rz - 1/gm2 is largest at ss_cold
+  (2.1 kΩ) and smallest at ff_hot (1.6 kΩ). The current is unchanged (113.07 µA at tt). Figures from
+  `signoff sim signoff/lahmon.toml ota1_ac` at commit ecb69b9 (before) and 9c28673 (after):
+
+  ========  ================  ================  ================
+  Corner    Gain margin (dB)  Phase margin (°)  Unity gain (MHz)
+  ========  ================  ================  ================
+  tt        6.27 → 9.01       67.1 → 63.8       18.55 → 16.88
+  ss_cold   5.29 → 8.39       70.9 → 66.9       18.61 → 16.56
+  ss_hot    5.76 → 8.87       73.7 → 69.5       15.27 → 13.75
+  ff_hot    7.41 → 9.19       61.5 → 59.2       18.58 → 17.22
+  ========  ================  ================  ================
+
+  With 50 fF more on each first-stage node and 100 fF more on each output, in a copy of the deck at
+  commit 9c28673, the worst figures of the four corners are 8.65 dB (ss_cold), 58.1° (ff_hot) and
+  13.7 MHz (ss_hot). The unity gain and the
+  phase margin now sit below the 15 MHz and 60° budgeted for them, though well above 12 MHz and 45°.
+  The trim steps are unchanged, 0.5185 mV and 0.5199 mV at 27 °C and 0.4528 mV and 0.5845 mV at the
+  corners' own conditions (`signoff sim signoff/lahmon.toml offset`, ss_cold and ff_hot, commit
+  9c28673).
 
 Loop-gain testbenches
 ---------------------
@@ -57,6 +103,11 @@ Loop-gain testbenches
   and current).
 - **Transient stalled.** The 1 GH closure inductors stopped ngspice's timestep in the common-mode step.
   They are set to 10 kH before the transient.
+- **Tail margin read from the tail device.** The OTA testbenches took Vds and Vdsat from the tail
+  transistor's own instance, which an extracted netlist renames. They now read the tail net and a
+  replica of one tail finger (nfet_01v8 7/1) in the testbench, whose gate and drain follow cm_gate and
+  tail through controlled sources, so it draws no current from the OTA. OTA1's margin at ss_cold reads
+  0.2991 V against 0.2988 V before.
 
 Comparator, RZ logic and DAC switches
 -------------------------------------
