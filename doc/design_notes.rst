@@ -33,7 +33,7 @@ OTA1 and OTA2
   sinks are now driven from the first stage through 0.8 pF (push-pull), which doubles the second stage's
   gm into that load.
 - **Nulling resistor too long.** An Rz of 12 squares or more collapsed the margin at ss_cold to 5° to
-  30°. Rz is now 9 squares (3.3 kΩ).
+  30°. Rz was cut to about 9 squares then, and later to 5 squares for the gain margin (below).
 - **Output common-mode error.** Mismatch in the CMFB mirror's drain voltages moved the output common
   mode by 13 mV to 21 mV. L = 3 on the error amplifier's diodes brings it to 0 mV to 18 mV.
 - **Duplicate instance names.** Two devices shared a name and ngspice accepted it silently. They were
@@ -79,8 +79,7 @@ OTA1 and OTA2
 
   With 50 fF more on each first-stage node and 100 fF more on each output, in a copy of the deck at
   commit 9c28673, the worst figures of the four corners are 8.65 dB (ss_cold), 58.1° (ff_hot) and
-  13.7 MHz (ss_hot). The unity gain and the
-  phase margin now sit below the 15 MHz and 60° budgeted for them, though well above 12 MHz and 45°.
+  13.7 MHz (ss_hot). The unity gain and the phase margin now sit below the 15 MHz and 60° budgeted for them, though well above 12 MHz and 45°.
   The trim steps are unchanged, 0.5185 mV and 0.5199 mV at 27 °C and 0.4528 mV and 0.5845 mV at the
   corners' own conditions (`signoff sim signoff/lahmon.toml offset`, ss_cold and ff_hot, commit
   9c28673).
