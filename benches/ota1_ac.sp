@@ -4,12 +4,13 @@ OTA1 in integrator 1 with its real load: gain, loop gains and margins
 .include spice/integ2.spice
 
 * SUPPLIES AND BIAS
+.param bias_current=5u
 vsup vdd 0 {vdd}
 vdut vdd vdd_ota1 0
 vground vss 0 0
-iota1 vdd ib1 5u
+iota1 vdd ib1 {bias_current}
 rota1 vdd ib1 10meg
-iota2 vdd ib2 5u
+iota2 vdd ib2 {bias_current}
 rota2 vdd ib2 10meg
 
 * The CM runs drive OTA1's vcm pin alone; the step checks that the whole CM system settles.
