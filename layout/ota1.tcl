@@ -1,0 +1,494 @@
+load ota1
+snap internal
+
+# SIZES
+# per-finger widths (um); the schematic's W is the finger width times the count
+set pair_w 12          ;# M1, M2
+set pair_l 3
+set pair_slots 8       ;# two-finger groups a side, ABBA
+set mirror_w 4         ;# MB, MF, MQA, MQB, MR
+set mirror_l 8
+set mb_fingers 10
+set mf_fingers 8
+set mq_fingers 2       ;# each of MQA and MQB
+set tail_w 7           ;# MT, MTD
+set tail_l 1
+set mt_fingers 10
+set error_w 4          ;# ME1, ME2
+set error_l 1
+set load_w 4           ;# ML1_*, ML2_*, MP1, MP2, MPS1
+set load_l 8
+set load_fingers 5
+set cmload_w 7         ;# MD1, MD2
+set cmload_l 2
+set mirror_out_w 7     ;# MM, a finger
+set mirror_out_l 2
+set mirror_out_nf 2
+set unit_w 1           ;# MU*, MUD*
+set unit_l 8
+set switch_w 1         ;# MSP*, MSN*
+set switch_l 0.5
+set inv_pw 1           ;# MIP*
+set inv_nw 0.5         ;# MIN*
+set inv_l 0.15
+
+# second stage, sinks and passives
+set m5_w 12            ;# M5, M6, a finger
+set m5_l 1
+set m5_nf 4
+set m7_w 18            ;# M7, M8, a finger
+set m7_l 0.5
+set m7_nf 4
+set mbs_w 4            ;# MBS, a finger
+set mbs_l 8
+set mbs_nf 4
+set cc_side 29         ;# CC1, CC2
+set ca_side 20         ;# CA1, CA2
+set cs_side 6          ;# CS1, CS2
+set rz_l 5.21          ;# RZ1, RZ2, res_high_po_0p69
+set rb_l 124.28        ;# RB1_*, RB2_*, res_high_po_0p35
+set rb_units 4
+set rs_l 174.06        ;# RS1_*, RS2_*, res_high_po_0p69
+set rs_units 6
+set re_l 99.27         ;# RE_*, res_high_po_0p35
+set re_units 4
+
+# SPACING
+set gap 2.0            ;# between device rings in a row
+set track_pitch 0.8
+set margin 1.5         ;# row to channel
+
+# DRAWING HELPERS
+proc um {v} {
+    return [format %.3fum [expr {round($v * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc via {level x y} {
+    set half [dict get {1 0.13 2 0.14 3 0.16} $level]
+    box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] \
+        [um [expr {$x + $half}]] [um [expr {$y + $half}]]
+    sky130::via${level}_draw
+}
+
+# A pin is a stub from (x, y) to its net's track in a channel: metal2 up
+# from a device below the channel, metal4 down from a capacitor above it.
+set pins {}
+set channel 0
+proc pin {net x y {dir up}} {
+    global pins channel
+    if {$dir eq "up"} {
+        lappend pins [list $channel $net $x $y up]
+    } else {
+        lappend pins [list [expr {$channel - 1}] $net $x $y down]
+    }
+}
+
+# Instance box from Magic, in um
+proc extent {name} {
+    select cell $name
+    set b [box values]
+    select clear
+    return [lmap v $b {magic::i2u $v}]
+}
+
+set row_y 0.0
+set row_top 0.0
+set right_edge 0.0
+
+# A transistor with one ring, its ring on the left tied by metal1. contacts
+# lists the net of each source/drain strip, gates the net of each finger.
+# A "small" device has its source strip tied to the ring and its gate taken
+# out to the right, because its strips are too close for two stubs.
+proc mos {name model w l x contacts gates {small 0}} {
+    global row_y row_top right_edge gap
+    set nf [llength $gates]
+    set p [sky130::${model}_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p nf $nf
+    dict set p viagl 100
+    box values [um $x] [um $row_y] [um $x] [um $row_y]
+    magic::gencell sky130::$model $name {*}$p
+    lassign [extent $name] bx1 by1 bx2 by2
+    set cx [expr {($bx1 + $bx2) / 2.0}]
+    set cy [expr {($by1 + $by2) / 2.0}]
+    set top [expr {2 * $cy - $row_y}]
+    set right [expr {2 * $cx - $x}]
+    set pitch [expr {$l + 0.29}]
+    set gate_y [expr {$cy + $w / 2.0 + ([string match *pfet* $model] ? 0.32 : 0.275)}]
+    set ring [expr {[string match *pfet* $model] ? "vdd" : "vss"}]
+
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xk [expr {$cx + ($k - $nf / 2.0) * $pitch}]
+        if {$small && $k == 0} {
+            rect metal1 $x [expr {$cy - 0.1}] $xk [expr {$cy + 0.1}]
+            continue
+        }
+        set yk [expr {$cy + $w / 2.0 - 0.13}]
+        via 1 $xk $yk
+        pin [lindex $contacts $k] $xk $yk
+    }
+
+    if {$small} {
+        # the unused lower gate contact is too small alone for met1.6
+        set yb [expr {2 * $cy - $gate_y}]
+        rect metal1 [expr {$cx - 0.25}] [expr {$yb - 0.115}] [expr {$cx + 0.25}] [expr {$yb + 0.115}]
+        set xg [expr {$right + 0.6}]
+        rect metal1 $cx [expr {$gate_y - 0.115}] $xg [expr {$gate_y + 0.115}]
+        via 1 $xg $gate_y
+        pin [lindex $gates 0] $xg $gate_y
+    } else {
+        for {set j 0} {$j < $nf} {incr j} {
+            set xj [expr {$cx + ($j + 0.5 - $nf / 2.0) * $pitch}]
+            via 1 $xj $gate_y
+            pin [lindex $gates $j] $xj $gate_y
+        }
+    }
+
+    via 1 $x [expr {$top - 0.6}]
+    pin $ring $x [expr {$top - 0.6}]
+
+    set row_top [expr {max($row_top, $top)}]
+    set right [expr {$right + ($small ? 0.8 : 0)}]
+    set right_edge [expr {max($right_edge, $right)}]
+    return [expr {$right + $gap}]
+}
+
+# A series chain of poly resistor bars, abutted so that their rings merge,
+# strapped bottom-bottom then top-top, with both ends at the top. Chains of
+# unequal length are not abutted, because the rings' contact rows would
+# then overlap off grid (licon.2).
+proc chain {name model l count x net_a net_b} {
+    global row_y row_top right_edge gap
+    set bars {}
+    for {set i 0} {$i < $count} {incr i} {
+        set p [sky130::${model}_defaults]
+        dict set p l $l
+        if {$i == 0} {dict set p viagl 100}
+        box values [um $x] [um $row_y] [um $x] [um $row_y]
+        magic::gencell sky130::$model ${name}_[expr {$i + 1}] {*}$p
+        lassign [extent ${name}_[expr {$i + 1}]] bx1 by1 bx2 by2
+        set cx [expr {($bx1 + $bx2) / 2.0}]
+        set cy [expr {($by1 + $by2) / 2.0}]
+        lappend bars $cx
+        set top [expr {2 * $cy - $row_y}]
+        set row_top [expr {max($row_top, $top)}]
+        if {$i == 0} {
+            via 1 $x [expr {$top - 0.6}]
+            pin vss $x [expr {$top - 0.6}]
+        }
+        set x [expr {2 * $cx - $x}]
+    }
+    set y_top [expr {$cy + $l / 2.0 + 1.0}]
+    set y_bottom [expr {$cy - $l / 2.0 - 1.0}]
+    for {set i 0} {$i < $count - 1} {incr i} {
+        set y [expr {$i % 2 ? $y_top : $y_bottom}]
+        rect metal1 [lindex $bars $i] [expr {$y - 0.15}] [lindex $bars $i+1] [expr {$y + 0.15}]
+    }
+    if {$count == 1} {
+        set xa [expr {$cx - 0.4}]
+        set xb [expr {$cx + 0.4}]
+        rect metal1 $cx [expr {$y_top - 0.15}] $xa [expr {$y_top + 0.15}]
+        rect metal1 $cx [expr {$y_bottom - 0.15}] $xb [expr {$y_bottom + 0.15}]
+        via 1 $xa $y_top
+        via 1 $xb $y_bottom
+        pin $net_a $xa $y_top
+        pin $net_b $xb $y_bottom
+    } else {
+        via 1 [lindex $bars 0] $y_top
+        via 1 [lindex $bars end] $y_top
+        pin $net_a [lindex $bars 0] $y_top
+        pin $net_b [lindex $bars end] $y_top
+    }
+    set right_edge [expr {max($right_edge, $x)}]
+    return [expr {$x + $gap}]
+}
+
+# A MIM capacitor; its top plate and the bottom plate's metal4 strip both
+# drop to the channel below. The top plate is the first net.
+proc mim {name side x top_net bottom_net} {
+    global row_y row_top right_edge gap
+    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    dict set p w $side
+    dict set p l $side
+    box values [um $x] [um $row_y] [um $x] [um $row_y]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$p
+    set y [expr {$row_y + 0.6}]
+    pin $top_net [expr {$x + 0.2 + $side / 2.0}] $y down
+    pin $bottom_net [expr {$x + $side + 1.6}] $y down
+    set right [expr {$x + $side + 1.86}]
+    set row_top [expr {max($row_top, $row_y + $side + 0.4)}]
+    set right_edge [expr {max($right_edge, $right)}]
+    return [expr {$right + $gap}]
+}
+
+# CHANNELS
+# Every net that has a pin in the channel above the row gets one metal3
+# track there; extra nets are those of capacitors placed on the next row.
+set tracks [dict create]
+proc close_row {{extra {}}} {
+    global pins channel row_y row_top tracks track_pitch margin
+    set nets {}
+    foreach p $pins {
+        lassign $p c net
+        if {$c == $channel && $net ni $nets} {lappend nets $net}
+    }
+    foreach net $extra {
+        if {$net ni $nets} {lappend nets $net}
+    }
+    set base [expr {$row_top + $margin}]
+    set i 0
+    foreach net $nets {
+        dict set tracks $channel $net [expr {$base + 0.5 + $i * $track_pitch}]
+        incr i
+    }
+    set row_y [expr {$base + [llength $nets] * $track_pitch + 0.2 + $margin}]
+    set row_top $row_y
+    incr channel
+}
+
+# MIRROR ROW
+# Every ibias mirror finger in one row: two-finger groups share a drain,
+# sources at vss between them, the trim feed alone at the right end.
+set half [lrepeat [expr {$mf_fingers / 4}] load_bias]
+set groups [concat \
+    [linsert $half [expr {[llength $half] / 2}] cm_source_p] \
+    [lrepeat [expr {$mb_fingers / 2}] ibias] \
+    [linsert $half [expr {[llength $half] / 2}] cm_source_n]]
+set contacts {}
+foreach net $groups {lappend contacts vss $net}
+lappend contacts vss unit_bias
+set x 0.0
+set x [mos XMIRROR sky130_fd_pr__nfet_01v8 $mirror_w $mirror_l $x $contacts \
+    [lrepeat [expr {[llength $contacts] - 1}] ibias]]
+close_row
+
+# INPUT PAIR
+# ABBA groups of two fingers around each drain, a dummy finger at each end
+set contacts {tail tail}
+set gates {tail}
+for {set i 0} {$i < 2 * $pair_slots} {incr i} {
+    if {$i % 4 == 0 || $i % 4 == 3} {
+        lappend contacts first_p tail
+        lappend gates inp inp
+    } else {
+        lappend contacts first_n tail
+        lappend gates inn inn
+    }
+}
+lappend contacts tail
+lappend gates tail
+set x 0.0
+set x [mos XPAIR sky130_fd_pr__nfet_01v8_lvt $pair_w $pair_l $x $contacts $gates]
+close_row
+
+# NMOS ROW
+set x 0.0
+set contacts {}
+for {set i 0} {$i < $mt_fingers / 2} {incr i} {lappend contacts vss tail}
+lappend contacts vss cm_gate
+set x [mos XTAIL sky130_fd_pr__nfet_01v8 $tail_w $tail_l $x $contacts \
+    [lrepeat [expr {$mt_fingers + 1}] cm_gate]]
+set x [mos XME1 sky130_fd_pr__nfet_01v8_lvt $error_w $error_l $x {cm_dummy cm_source_p} {cm_sense}]
+set x [mos XME2 sky130_fd_pr__nfet_01v8_lvt $error_w $error_l $x {cm_error cm_source_n} {vcm}]
+for {set k 0} {$k < 5} {incr k} {
+    set x [mos XMIN$k sky130_fd_pr__nfet_01v8 $inv_nw $inv_l $x [list vss trim${k}_b] [list trim$k] 1]
+}
+
+# second stage sinks
+set contacts {vss}
+for {set i 0} {$i < $mbs_nf / 2} {incr i} {lappend contacts sink_bias vss}
+set x [mos XMBS sky130_fd_pr__nfet_01v8 $mbs_w $mbs_l $x $contacts [lrepeat $mbs_nf sink_bias]]
+foreach {name out gate} {XM7 outp sink_p XM8 outn sink_n} {
+    set contacts {vss}
+    for {set i 0} {$i < $m7_nf / 2} {incr i} {lappend contacts $out vss}
+    set x [mos $name sky130_fd_pr__nfet_01v8 $m7_w $m7_l $x $contacts [lrepeat $m7_nf $gate]]
+}
+close_row
+
+# PMOS ROW
+# Loads interdigitated: first_p takes the left end drain, first_n the right.
+set x 0.0
+set contacts {}
+for {set i 0} {$i <= $load_fingers} {incr i} {
+    lappend contacts [expr {$i % 2 ? "first_n" : "first_p"}]
+    if {$i < $load_fingers} {lappend contacts vdd}
+}
+set x [mos XLOAD sky130_fd_pr__pfet_01v8 $load_w $load_l $x $contacts \
+    [lrepeat [expr {2 * $load_fingers}] load_bias]]
+set x [mos XLBIAS sky130_fd_pr__pfet_01v8 $load_w $load_l $x {sink_bias vdd load_bias vdd} \
+    {load_bias load_bias load_bias}]
+set x [mos XMD1 sky130_fd_pr__pfet_01v8_lvt $cmload_w $cmload_l $x {cm_dummy vdd} {cm_dummy}]
+set x [mos XMD2 sky130_fd_pr__pfet_01v8_lvt $cmload_w $cmload_l $x {cm_error vdd} {cm_error}]
+set contacts {cm_gate}
+for {set i 0} {$i < $mirror_out_nf / 2} {incr i} {lappend contacts vdd cm_gate}
+set x [mos XMM sky130_fd_pr__pfet_01v8_lvt $mirror_out_w $mirror_out_l $x $contacts \
+    [lrepeat $mirror_out_nf cm_error]]
+foreach {name out gate} {XM5 outp first_p XM6 outn first_n} {
+    set contacts {vdd}
+    for {set i 0} {$i < $m5_nf / 2} {incr i} {lappend contacts $out vdd}
+    set x [mos $name sky130_fd_pr__pfet_01v8_lvt $m5_w $m5_l $x $contacts [lrepeat $m5_nf $gate]]
+}
+close_row
+
+# TRIM ARRAY
+# Seven rows of eight units between dummy rows, a dummy finger at each row
+# end. Units pair around shared drains; each bit sits symmetrically about
+# the array's centre, the diode fingers around the outside.
+set array {
+    {unit_bias unit_bias unit_bias unit_bias unit_bias}
+    {unit_bias unit4 unit3 unit4 unit_bias}
+    {unit_bias unit4 unit2 unit4 unit_bias}
+    {first_n unit3 unit1 unit3 unit0}
+    {unit_bias unit4 unit2 unit4 unit_bias}
+    {unit_bias unit4 unit3 unit4 unit_bias}
+    {unit_bias unit_bias unit_bias unit_bias unit_bias}
+}
+set dummy_row [list [lrepeat 11 vdd] [lrepeat 10 vdd]]
+set rows [list $dummy_row]
+foreach r $array {
+    lassign $r left a b c right
+    lappend rows [list \
+        [list $left $left vdd $a vdd $b vdd $c vdd $right $right] \
+        [concat $left [lrepeat 8 unit_bias] $right]]
+}
+lappend rows $dummy_row
+set i 0
+foreach r $rows {
+    mos XUNIT$i sky130_fd_pr__pfet_01v8 $unit_w $unit_l 0.0 {*}$r
+    incr i
+    close_row
+}
+
+# TRIM SWITCHES
+set x 0.0
+for {set k 0} {$k < 5} {incr k} {
+    set x [mos XMSP$k sky130_fd_pr__pfet_01v8_lvt $switch_w $switch_l $x [list first_p unit$k] [list trim${k}_b]]
+    set x [mos XMSN$k sky130_fd_pr__pfet_01v8_lvt $switch_w $switch_l $x [list first_n unit$k] [list trim$k]]
+    set x [mos XMIP$k sky130_fd_pr__pfet_01v8 $inv_pw $inv_l $x [list vdd trim${k}_b] [list trim$k] 1]
+}
+set cap_nets {zero_p outp sink_p first_p cm_sense outn sink_n first_n zero_n}
+close_row $cap_nets
+
+# PASSIVES
+set x 0.0
+set x [chain XRS1 sky130_fd_pr__res_high_po_0p69 $rs_l $rs_units $x outp cm_sense]
+set x [chain XRB1 sky130_fd_pr__res_high_po_0p35 $rb_l $rb_units $x sink_bias sink_p]
+set x [chain XRZ1 sky130_fd_pr__res_high_po_0p69 $rz_l 1 $x first_p zero_p]
+set x [chain XRE sky130_fd_pr__res_high_po_0p35 $re_l $re_units $x cm_source_p cm_source_n]
+set x [chain XRZ2 sky130_fd_pr__res_high_po_0p69 $rz_l 1 $x first_n zero_n]
+set x [chain XRB2 sky130_fd_pr__res_high_po_0p35 $rb_l $rb_units $x sink_bias sink_n]
+set x [chain XRS2 sky130_fd_pr__res_high_po_0p69 $rs_l $rs_units $x outn cm_sense]
+set x [expr {$x + 4.0}]
+set x [mim XCC1 $cc_side $x zero_p outp]
+set x [mim XCA1 $ca_side $x sink_p first_p]
+set x [mim XCS1 $cs_side $x cm_sense outp]
+set x [mim XCS2 $cs_side $x cm_sense outn]
+set x [mim XCA2 $ca_side $x sink_n first_n]
+set x [mim XCC2 $cc_side $x zero_n outn]
+close_row
+
+puts stderr "placed"
+
+# WIRING
+set ports {vdd vss inp inn outp outn vcm ibias trim4 trim3 trim2 trim1 trim0}
+set right_ports {inp inn outp outn}
+set left_ports {vcm ibias trim4 trim3 trim2 trim1 trim0}
+set probes {tail cm_gate cm_sense cm_error}
+set vss_x -3.0
+set vdd_x -4.5
+set left_x -6.0
+
+# nets on more than one channel get a metal4 trunk right of the devices
+set channels_of [dict create]
+foreach c [dict keys $tracks] {
+    foreach net [dict keys [dict get $tracks $c]] {
+        dict lappend channels_of $net $c
+    }
+}
+set trunk_x [dict create]
+set x [expr {$right_edge + 2.0}]
+foreach net [lsort [dict keys $channels_of]] {
+    if {$net in {vdd vss}} continue
+    if {[llength [dict get $channels_of $net]] > 1} {
+        dict set trunk_x $net $x
+        set x [expr {$x + $track_pitch}]
+    }
+}
+set right_x [expr {$x + 1.5}]
+
+# stubs
+set spans [dict create]
+foreach p $pins {
+    lassign $p c net x y dir
+    set ty [dict get $tracks $c $net]
+    if {$dir eq "up"} {
+        rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $ty
+        via 2 $x $ty
+    } else {
+        rect metal4 [expr {$x - 0.2}] $ty [expr {$x + 0.2}] $y
+        via 3 $x $ty
+    }
+    dict lappend spans $c,$net $x
+}
+
+# tracks, with their trunk, supply or edge
+set labelled {}
+dict for {c nets} $tracks {
+    dict for {net ty} $nets {
+        set xs [dict get $spans $c,$net]
+        if {[dict exists $trunk_x $net]} {
+            set xt [dict get $trunk_x $net]
+            lappend xs $xt
+            via 3 $xt $ty
+        }
+        if {$net eq "vss"} {lappend xs $vss_x; via 2 $vss_x $ty}
+        if {$net eq "vdd"} {lappend xs $vdd_x; via 2 $vdd_x $ty}
+        set edge {}
+        if {$net ni $labelled && ($net in $right_ports || $net in $left_ports || $net in $probes)} {
+            lappend labelled $net
+            if {$net in $right_ports} {set edge $right_x}
+            if {$net in $left_ports} {set edge $left_x}
+            if {$edge ne ""} {lappend xs $edge}
+        }
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+        if {$edge ne ""} {
+            if {$edge == $left_x} {set x1 $left_x} else {set x2 $right_x}
+        }
+        rect metal3 $x1 [expr {$ty - 0.2}] $x2 [expr {$ty + 0.2}]
+        if {$net in $labelled} {
+            if {$edge eq "" || $edge == $left_x} {
+                box values [um $x1] [um [expr {$ty - 0.2}]] [um [expr {$x1 + 0.6}]] [um [expr {$ty + 0.2}]]
+            } else {
+                box values [um [expr {$x2 - 0.6}]] [um [expr {$ty - 0.2}]] [um $x2] [um [expr {$ty + 0.2}]]
+            }
+            label $net c metal3
+            if {$net in $ports} {port make [expr {[lsearch $ports $net] + 1}]}
+        }
+    }
+}
+
+# trunks
+dict for {net xt} $trunk_x {
+    set ys {}
+    foreach c [dict get $channels_of $net] {lappend ys [dict get $tracks $c $net]}
+    rect metal4 [expr {$xt - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] \
+        [expr {$xt + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+}
+foreach net {vss vdd} xt [list $vss_x $vdd_x] {
+    rect metal2 [expr {$xt - 0.5}] -1.0 [expr {$xt + 0.5}] $row_y
+    box values [um [expr {$xt - 0.5}]] [um -1.0] [um [expr {$xt + 0.5}]] [um 0.0]
+    label $net c metal2
+    port make [expr {[lsearch $ports $net] + 1}]
+}
+puts stderr "drawn"
+
+gds write ota1.gds
+quit -noprompt
