@@ -253,20 +253,49 @@ proc close_row {{extra {}}} {
     incr channel
 }
 
-# MIRROR ROW
-# Every ibias mirror finger in one row: two-finger groups share a drain,
+# MIRROR ROWS
+# The ibias mirror fingers in two rows: two-finger groups share a drain,
 # sources at vss between them, the trim feed alone at the right end.
-set half [lrepeat [expr {$mf_fingers / 4}] load_bias]
-set groups [concat \
-    [linsert $half [expr {[llength $half] / 2}] cm_source_p] \
-    [lrepeat [expr {$mb_fingers / 2}] ibias] \
-    [linsert $half [expr {[llength $half] / 2}] cm_source_n]]
+proc mirror_groups {lb copy ib} {
+    set left [expr {$lb / 2}]
+    return [concat [lrepeat $left load_bias] $copy [lrepeat $ib ibias] \
+        [lrepeat [expr {$lb - $left}] load_bias]]
+}
+set lb_a [expr {$mf_fingers / 4}]
+set ib_a [expr {$mb_fingers / 4}]
+set rows [list \
+    [mirror_groups $lb_a [lrepeat [expr {$mq_fingers / 2}] cm_source_p] $ib_a] \
+    [concat [mirror_groups [expr {$mf_fingers / 2 - $lb_a}] \
+        [lrepeat [expr {$mq_fingers / 2}] cm_source_n] [expr {$mb_fingers / 2 - $ib_a}]] unit_bias]]
+set i 0
+foreach groups $rows {
+    set contacts {}
+    foreach net $groups {lappend contacts vss $net}
+    if {[lindex $contacts end] ne "unit_bias"} {lappend contacts vss}
+    mos XMIRROR$i sky130_fd_pr__nfet_01v8 $mirror_w $mirror_l 0.0 $contacts \
+        [lrepeat [expr {[llength $contacts] - 1}] ibias]
+    incr i
+    close_row
+}
+
+# NMOS ROW
 set contacts {}
-foreach net $groups {lappend contacts vss $net}
-lappend contacts vss unit_bias
-set x 0.0
-set x [mos XMIRROR sky130_fd_pr__nfet_01v8 $mirror_w $mirror_l $x $contacts \
-    [lrepeat [expr {[llength $contacts] - 1}] ibias]]
+for {set i 0} {$i < $mt_fingers / 2} {incr i} {lappend contacts vss tail}
+lappend contacts vss cm_gate
+set x [mos XTAIL sky130_fd_pr__nfet_01v8 $tail_w $tail_l 0.0 $contacts \
+    [lrepeat [expr {$mt_fingers + 1}] cm_gate]]
+set x [mos XME1 sky130_fd_pr__nfet_01v8_lvt $error_w $error_l $x {cm_dummy cm_source_p} {cm_sense}]
+set x [mos XME2 sky130_fd_pr__nfet_01v8_lvt $error_w $error_l $x {cm_error cm_source_n} {vcm}]
+
+# second stage sinks
+set contacts {vss}
+for {set i 0} {$i < $mbs_nf / 2} {incr i} {lappend contacts sink_bias vss}
+set x [mos XMBS sky130_fd_pr__nfet_01v8 $mbs_w $mbs_l $x $contacts [lrepeat $mbs_nf sink_bias]]
+foreach {name out gate} {XM7 outp sink_p XM8 outn sink_n} {
+    set contacts {vss}
+    for {set i 0} {$i < $m7_nf / 2} {incr i} {lappend contacts $out vss}
+    set x [mos $name sky130_fd_pr__nfet_01v8 $m7_w $m7_l $x $contacts [lrepeat $m7_nf $gate]]
+}
 close_row
 
 # INPUT PAIR
@@ -284,43 +313,17 @@ for {set i 0} {$i < 2 * $pair_slots} {incr i} {
 }
 lappend contacts tail
 lappend gates tail
-set x 0.0
-set x [mos XPAIR sky130_fd_pr__nfet_01v8_lvt $pair_w $pair_l $x $contacts $gates]
-close_row
-
-# NMOS ROW
-set x 0.0
-set contacts {}
-for {set i 0} {$i < $mt_fingers / 2} {incr i} {lappend contacts vss tail}
-lappend contacts vss cm_gate
-set x [mos XTAIL sky130_fd_pr__nfet_01v8 $tail_w $tail_l $x $contacts \
-    [lrepeat [expr {$mt_fingers + 1}] cm_gate]]
-set x [mos XME1 sky130_fd_pr__nfet_01v8_lvt $error_w $error_l $x {cm_dummy cm_source_p} {cm_sense}]
-set x [mos XME2 sky130_fd_pr__nfet_01v8_lvt $error_w $error_l $x {cm_error cm_source_n} {vcm}]
-for {set k 0} {$k < 5} {incr k} {
-    set x [mos XMIN$k sky130_fd_pr__nfet_01v8 $inv_nw $inv_l $x [list vss trim${k}_b] [list trim$k] 1]
-}
-
-# second stage sinks
-set contacts {vss}
-for {set i 0} {$i < $mbs_nf / 2} {incr i} {lappend contacts sink_bias vss}
-set x [mos XMBS sky130_fd_pr__nfet_01v8 $mbs_w $mbs_l $x $contacts [lrepeat $mbs_nf sink_bias]]
-foreach {name out gate} {XM7 outp sink_p XM8 outn sink_n} {
-    set contacts {vss}
-    for {set i 0} {$i < $m7_nf / 2} {incr i} {lappend contacts $out vss}
-    set x [mos $name sky130_fd_pr__nfet_01v8 $m7_w $m7_l $x $contacts [lrepeat $m7_nf $gate]]
-}
+mos XPAIR sky130_fd_pr__nfet_01v8_lvt $pair_w $pair_l 0.0 $contacts $gates
 close_row
 
 # PMOS ROW
 # Loads interdigitated: first_p takes the left end drain, first_n the right.
-set x 0.0
 set contacts {}
 for {set i 0} {$i <= $load_fingers} {incr i} {
     lappend contacts [expr {$i % 2 ? "first_n" : "first_p"}]
     if {$i < $load_fingers} {lappend contacts vdd}
 }
-set x [mos XLOAD sky130_fd_pr__pfet_01v8 $load_w $load_l $x $contacts \
+set x [mos XLOAD sky130_fd_pr__pfet_01v8 $load_w $load_l 0.0 $contacts \
     [lrepeat [expr {2 * $load_fingers}] load_bias]]
 set x [mos XLBIAS sky130_fd_pr__pfet_01v8 $load_w $load_l $x {sink_bias vdd load_bias vdd} \
     {load_bias load_bias load_bias}]
@@ -337,10 +340,35 @@ foreach {name out gate} {XM5 outp first_p XM6 outn first_n} {
 }
 close_row
 
+# TRIM SWITCHES
+# Each bit's steering pair with its inverter, then the nulling resistors
+set x 0.0
+for {set k 0} {$k < 5} {incr k} {
+    set x [mos XMSP$k sky130_fd_pr__pfet_01v8_lvt $switch_w $switch_l $x [list first_p unit$k] [list trim${k}_b]]
+    set x [mos XMSN$k sky130_fd_pr__pfet_01v8_lvt $switch_w $switch_l $x [list first_n unit$k] [list trim$k]]
+    set x [mos XMIP$k sky130_fd_pr__pfet_01v8 $inv_pw $inv_l $x [list vdd trim${k}_b] [list trim$k] 1]
+    set x [mos XMIN$k sky130_fd_pr__nfet_01v8 $inv_nw $inv_l $x [list vss trim${k}_b] [list trim$k] 1]
+}
+set x [chain XRZ1 sky130_fd_pr__res_high_po_0p69 $rz_l 1 $x first_p zero_p]
+set x [chain XRZ2 sky130_fd_pr__res_high_po_0p69 $rz_l 1 $x first_n zero_n]
+close_row {zero_p outp sink_p first_p cm_sense outn sink_n first_n zero_n}
+
+# CAPACITORS
+# Both plates drop to the channel below, so that first_p and first_n stay
+# on the rows around the pair.
+set x [mim XCC1 $cc_side 0.0 zero_p outp]
+set x [mim XCA1 $ca_side $x sink_p first_p]
+set x [mim XCS1 $cs_side $x cm_sense outp]
+set x [mim XCS2 $cs_side $x cm_sense outn]
+set x [mim XCA2 $ca_side $x sink_n first_n]
+set x [mim XCC2 $cc_side $x zero_n outn]
+close_row
+
 # TRIM ARRAY
 # Seven rows of eight units between dummy rows, a dummy finger at each row
 # end. Units pair around shared drains; each bit sits symmetrically about
-# the array's centre, the diode fingers around the outside.
+# the array's centre, the diode fingers around the outside. An end dummy
+# has its gate, source and drain on the unit's drain, so that LVS drops it.
 set array {
     {unit_bias unit_bias unit_bias unit_bias unit_bias}
     {unit_bias unit4 unit3 unit4 unit_bias}
@@ -359,39 +387,23 @@ foreach r $array {
         [concat $left [lrepeat 8 unit_bias] $right]]
 }
 lappend rows $dummy_row
+set array_y $row_y
 set i 0
 foreach r $rows {
-    mos XUNIT$i sky130_fd_pr__pfet_01v8 $unit_w $unit_l 0.0 {*}$r
+    set array_x [mos XUNIT$i sky130_fd_pr__pfet_01v8 $unit_w $unit_l 0.0 {*}$r]
     incr i
     close_row
 }
 
-# TRIM SWITCHES
-set x 0.0
-for {set k 0} {$k < 5} {incr k} {
-    set x [mos XMSP$k sky130_fd_pr__pfet_01v8_lvt $switch_w $switch_l $x [list first_p unit$k] [list trim${k}_b]]
-    set x [mos XMSN$k sky130_fd_pr__pfet_01v8_lvt $switch_w $switch_l $x [list first_n unit$k] [list trim$k]]
-    set x [mos XMIP$k sky130_fd_pr__pfet_01v8 $inv_pw $inv_l $x [list vdd trim${k}_b] [list trim$k] 1]
-}
-set cap_nets {zero_p outp sink_p first_p cm_sense outn sink_n first_n zero_n}
-close_row $cap_nets
-
-# PASSIVES
-set x 0.0
-set x [chain XRS1 sky130_fd_pr__res_high_po_0p69 $rs_l $rs_units $x outp cm_sense]
-set x [chain XRB1 sky130_fd_pr__res_high_po_0p35 $rb_l $rb_units $x sink_bias sink_p]
-set x [chain XRZ1 sky130_fd_pr__res_high_po_0p69 $rz_l 1 $x first_p zero_p]
+# RESISTORS
+# Beside the array and taller than it. Only the array's metal3 tracks cross
+# them, and their ends rise to the channel above both.
+set row_y $array_y
+set x [chain XRS1 sky130_fd_pr__res_high_po_0p69 $rs_l $rs_units $array_x outp cm_sense]
 set x [chain XRE sky130_fd_pr__res_high_po_0p35 $re_l $re_units $x cm_source_p cm_source_n]
-set x [chain XRZ2 sky130_fd_pr__res_high_po_0p69 $rz_l 1 $x first_n zero_n]
-set x [chain XRB2 sky130_fd_pr__res_high_po_0p35 $rb_l $rb_units $x sink_bias sink_n]
 set x [chain XRS2 sky130_fd_pr__res_high_po_0p69 $rs_l $rs_units $x outn cm_sense]
-set x [expr {$x + 4.0}]
-set x [mim XCC1 $cc_side $x zero_p outp]
-set x [mim XCA1 $ca_side $x sink_p first_p]
-set x [mim XCS1 $cs_side $x cm_sense outp]
-set x [mim XCS2 $cs_side $x cm_sense outn]
-set x [mim XCA2 $ca_side $x sink_n first_n]
-set x [mim XCC2 $cc_side $x zero_n outn]
+set x [chain XRB1 sky130_fd_pr__res_high_po_0p35 $rb_l $rb_units $x sink_bias sink_p]
+set x [chain XRB2 sky130_fd_pr__res_high_po_0p35 $rb_l $rb_units $x sink_bias sink_n]
 close_row
 
 puts stderr "placed"
@@ -412,10 +424,11 @@ foreach c [dict keys $tracks] {
         dict lappend channels_of $net $c
     }
 }
+set matched {first_p first_n outp outn sink_p sink_n zero_p zero_n cm_source_p cm_source_n}
 set trunk_x [dict create]
 set x [expr {$right_edge + 2.0}]
-foreach net [lsort [dict keys $channels_of]] {
-    if {$net in {vdd vss}} continue
+foreach net [concat $matched [lsort [dict keys $channels_of]]] {
+    if {$net in {vdd vss} || [dict exists $trunk_x $net]} continue
     if {[llength [dict get $channels_of $net]] > 1} {
         dict set trunk_x $net $x
         set x [expr {$x + $track_pitch}]
@@ -451,8 +464,10 @@ dict for {c nets} $tracks {
         if {$net eq "vss"} {lappend xs $vss_x; via 2 $vss_x $ty}
         if {$net eq "vdd"} {lappend xs $vdd_x; via 2 $vdd_x $ty}
         set edge {}
+        set mark 0
         if {$net ni $labelled && ($net in $right_ports || $net in $left_ports || $net in $probes)} {
             lappend labelled $net
+            set mark 1
             if {$net in $right_ports} {set edge $right_x}
             if {$net in $left_ports} {set edge $left_x}
             if {$edge ne ""} {lappend xs $edge}
@@ -463,7 +478,7 @@ dict for {c nets} $tracks {
             if {$edge == $left_x} {set x1 $left_x} else {set x2 $right_x}
         }
         rect metal3 $x1 [expr {$ty - 0.2}] $x2 [expr {$ty + 0.2}]
-        if {$net in $labelled} {
+        if {$mark} {
             if {$edge eq "" || $edge == $left_x} {
                 box values [um $x1] [um [expr {$ty - 0.2}]] [um [expr {$x1 + 0.6}]] [um [expr {$ty + 0.2}]]
             } else {
@@ -475,10 +490,15 @@ dict for {c nets} $tracks {
     }
 }
 
-# trunks
+# trunks, the two of a matched pair over the same span
 dict for {net xt} $trunk_x {
     set ys {}
-    foreach c [dict get $channels_of $net] {lappend ys [dict get $tracks $c $net]}
+    set i [lsearch $matched $net]
+    set both [expr {$i < 0 ? [list $net] : [lrange $matched [expr {$i & ~1}] [expr {$i | 1}]]}]
+    foreach n $both {
+        if {![dict exists $trunk_x $n]} continue
+        foreach c [dict get $channels_of $n] {lappend ys [dict get $tracks $c $n]}
+    }
     rect metal4 [expr {$xt - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] \
         [expr {$xt + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
 }
