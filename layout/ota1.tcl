@@ -77,16 +77,16 @@ proc via {level x y} {
 }
 
 # A pin is a stub from (x, y) to its net's track in a channel: metal2 up
-# from a device below the channel, metal4 down from a capacitor above it.
+# from a device below the channel ("up"), metal2 down from a resistor above
+# it ("drop"), metal4 down from a capacitor above it ("down").
 set pins {}
 set channel 0
-proc pin {net x y {dir up}} {
+proc pin {net x y {dir up} {target -1}} {
     global pins channel
-    if {$dir eq "up"} {
-        lappend pins [list $channel $net $x $y up]
-    } else {
-        lappend pins [list [expr {$channel - 1}] $net $x $y down]
+    if {$target < 0} {
+        set target [expr {$dir eq "up" ? $channel : $channel - 1}]
     }
+    lappend pins [list $target $net $x $y $dir]
 }
 
 # Instance box from Magic, in um
@@ -160,11 +160,11 @@ proc mos {name model w l x contacts gates {small 0}} {
     return [expr {$right + $gap}]
 }
 
-# A series chain of poly resistor bars, abutted so that their rings merge,
-# strapped bottom-bottom then top-top, with both ends at the top. Chains of
-# unequal length are not abutted, because the rings' contact rows would
-# then overlap off grid (licon.2).
-proc chain {name model l count x net_a net_b} {
+# A series chain of poly resistor bars, abutted so that their rings merge.
+# Chains of unequal length are not abutted, because the rings' contact rows
+# would then overlap off grid (licon.2). With a target channel the ends and
+# the ring tie drop to it from the bottom; a single bar rises from both ends.
+proc chain {name model l count x net_a net_b {target -1}} {
     global row_y row_top right_edge gap
     set bars {}
     for {set i 0} {$i < $count} {incr i} {
@@ -180,17 +180,14 @@ proc chain {name model l count x net_a net_b} {
         set top [expr {2 * $cy - $row_y}]
         set row_top [expr {max($row_top, $top)}]
         if {$i == 0} {
-            via 1 $x [expr {$top - 0.6}]
-            pin vss $x [expr {$top - 0.6}]
+            set y [expr {$target < 0 ? $top - 0.6 : $row_y + 0.6}]
+            via 1 $x $y
+            pin vss $x $y [expr {$target < 0 ? "up" : "drop"}] $target
         }
         set x [expr {2 * $cx - $x}]
     }
     set y_top [expr {$cy + $l / 2.0 + 1.0}]
     set y_bottom [expr {$cy - $l / 2.0 - 1.0}]
-    for {set i 0} {$i < $count - 1} {incr i} {
-        set y [expr {$i % 2 ? $y_top : $y_bottom}]
-        rect metal1 [lindex $bars $i] [expr {$y - 0.15}] [lindex $bars $i+1] [expr {$y + 0.15}]
-    }
     if {$count == 1} {
         set xa [expr {$cx - 0.4}]
         set xb [expr {$cx + 0.4}]
@@ -201,10 +198,14 @@ proc chain {name model l count x net_a net_b} {
         pin $net_a $xa $y_top
         pin $net_b $xb $y_bottom
     } else {
-        via 1 [lindex $bars 0] $y_top
-        via 1 [lindex $bars end] $y_top
-        pin $net_a [lindex $bars 0] $y_top
-        pin $net_b [lindex $bars end] $y_top
+        for {set i 0} {$i < $count - 1} {incr i} {
+            set y [expr {$i % 2 ? $y_bottom : $y_top}]
+            rect metal1 [lindex $bars $i] [expr {$y - 0.15}] [lindex $bars $i+1] [expr {$y + 0.15}]
+        }
+        via 1 [lindex $bars 0] $y_bottom
+        via 1 [lindex $bars end] $y_bottom
+        pin $net_a [lindex $bars 0] $y_bottom drop $target
+        pin $net_b [lindex $bars end] $y_bottom drop $target
     }
     set right_edge [expr {max($right_edge, $x)}]
     return [expr {$x + $gap}]
@@ -362,7 +363,8 @@ set x [mim XCS1 $cs_side $x cm_sense outp]
 set x [mim XCS2 $cs_side $x cm_sense outn]
 set x [mim XCA2 $ca_side $x sink_n first_n]
 set x [mim XCC2 $cc_side $x zero_n outn]
-close_row
+set resistor_channel $channel
+close_row {vss outp cm_sense cm_source_p cm_source_n outn sink_bias sink_p sink_n}
 
 # TRIM ARRAY
 # Seven rows of eight units between dummy rows, a dummy finger at each row
@@ -397,16 +399,14 @@ foreach r $rows {
 
 # RESISTORS
 # Beside the array and taller than it. Only the array's metal3 tracks cross
-# them, and their ends rise to the channel above both.
+# them, and their ends drop to the channel above the capacitors.
 set row_y $array_y
-set x [chain XRS1 sky130_fd_pr__res_high_po_0p69 $rs_l $rs_units $array_x outp cm_sense]
-set x [chain XRE sky130_fd_pr__res_high_po_0p35 $re_l $re_units $x cm_source_p cm_source_n]
-set x [chain XRS2 sky130_fd_pr__res_high_po_0p69 $rs_l $rs_units $x outn cm_sense]
-set x [chain XRB1 sky130_fd_pr__res_high_po_0p35 $rb_l $rb_units $x sink_bias sink_p]
-set x [chain XRB2 sky130_fd_pr__res_high_po_0p35 $rb_l $rb_units $x sink_bias sink_n]
-close_row
-
-puts stderr "placed"
+set x [chain XRS1 sky130_fd_pr__res_high_po_0p69 $rs_l $rs_units $array_x outp cm_sense $resistor_channel]
+set x [chain XRE sky130_fd_pr__res_high_po_0p35 $re_l $re_units $x cm_source_p cm_source_n $resistor_channel]
+set x [chain XRS2 sky130_fd_pr__res_high_po_0p69 $rs_l $rs_units $x outn cm_sense $resistor_channel]
+set x [chain XRB1 sky130_fd_pr__res_high_po_0p35 $rb_l $rb_units $x sink_bias sink_p $resistor_channel]
+set x [chain XRB2 sky130_fd_pr__res_high_po_0p35 $rb_l $rb_units $x sink_bias sink_n $resistor_channel]
+set row_y [expr {$row_top + $margin}]
 
 # WIRING
 set ports {vdd vss inp inn outp outn vcm ibias trim4 trim3 trim2 trim1 trim0}
@@ -441,7 +441,7 @@ set spans [dict create]
 foreach p $pins {
     lassign $p c net x y dir
     set ty [dict get $tracks $c $net]
-    if {$dir eq "up"} {
+    if {$dir ne "down"} {
         rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $ty
         via 2 $x $ty
     } else {
@@ -508,7 +508,6 @@ foreach net {vss vdd} xt [list $vss_x $vdd_x] {
     label $net c metal2
     port make [expr {[lsearch $ports $net] + 1}]
 }
-puts stderr "drawn"
 
 gds write ota1.gds
 quit -noprompt
