@@ -166,3 +166,17 @@ Layout
 - **Port pads too close.** The metal2 pads of the left-hand ports, 0.6 um square on a 0.7 um track
   pitch, broke the 0.14 um metal2 spacing rule in both Magic and KLayout. The tracks are now 0.8 um
   apart.
+- **Magic spun with no GDS.** Setting a port's index on a label that was not yet a port kept Magic at
+  full load for ten minutes, and it never reached `gds write`. Each port label is now made a port with
+  `port make`, and its index given there, while the box still sits on it.
+- **Dummies kept by LVS.** The pair's end dummies had source and drain on tail and the gate on vss,
+  and the trim array's end dummies had the gate on vdd. LVS kept them as extra devices
+  (nfet_01v8_lvt 5 against 4, pfet_01v8 19 against 16). Every dummy now has its gate, source and drain
+  on one net, so that it is dropped as shorted.
+- **Contact spacing between resistor rings (licon.2, 868 errors).** Resistor chains of unequal length
+  were abutted, and the contact rows of their rings overlapped off grid. The chains are now 2 µm apart,
+  each with its own ring tie. Bars of one chain still abut.
+- **Metal1 area at the inverters (met1.6).** The unused lower gate contact of the 0.15 µm inverter
+  devices carries 0.067 µm² of metal1. It is widened to 0.5 µm.
+- **Metal1 spacing at the nulling resistors (met1.2).** The via on the upper end of RZ sat 0.115 µm from
+  the ring's metal1. It now sits 0.4 µm from the bar's centre.
