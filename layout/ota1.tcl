@@ -231,11 +231,13 @@ proc mim {name side x top_net bottom_net} {
 
 # CHANNELS
 # Every net that has a pin in the channel above the row gets one metal3
-# track there; extra nets are those of capacitors placed on the next row.
+# track there; extra nets are those of devices above that drop into it,
+# and the nets in first take the lowest tracks in that order, where "-"
+# leaves a track empty to keep matched nets apart.
 set tracks [dict create]
-proc close_row {{extra {}}} {
+proc close_row {{extra {}} {first {}}} {
     global pins channel row_y row_top tracks track_pitch margin
-    set nets {}
+    set nets $first
     foreach p $pins {
         lassign $p c net
         if {$c == $channel && $net ni $nets} {lappend nets $net}
@@ -246,7 +248,9 @@ proc close_row {{extra {}}} {
     set base [expr {$row_top + $margin}]
     set i 0
     foreach net $nets {
-        dict set tracks $channel $net [expr {$base + 0.5 + $i * $track_pitch}]
+        if {$net ne "-"} {
+            dict set tracks $channel $net [expr {$base + 0.5 + $i * $track_pitch}]
+        }
         incr i
     }
     set row_y [expr {$base + [llength $nets] * $track_pitch + 0.2 + $margin}]
@@ -297,7 +301,7 @@ foreach {name out gate} {XM7 outp sink_p XM8 outn sink_n} {
     for {set i 0} {$i < $m7_nf / 2} {incr i} {lappend contacts $out vss}
     set x [mos $name sky130_fd_pr__nfet_01v8 $m7_w $m7_l $x $contacts [lrepeat $m7_nf $gate]]
 }
-close_row
+close_row {} {outp - outn}
 
 # INPUT PAIR
 # ABBA groups of two fingers around each drain, a dummy finger at each end
@@ -315,7 +319,7 @@ for {set i 0} {$i < 2 * $pair_slots} {incr i} {
 lappend contacts tail
 lappend gates tail
 mos XPAIR sky130_fd_pr__nfet_01v8_lvt $pair_w $pair_l 0.0 $contacts $gates
-close_row
+close_row {} {inp - inn vss tail first_p - first_n}
 
 # PMOS ROW
 # Loads interdigitated: first_p takes the left end drain, first_n the right.
@@ -339,7 +343,7 @@ foreach {name out gate} {XM5 outp first_p XM6 outn first_n} {
     for {set i 0} {$i < $m5_nf / 2} {incr i} {lappend contacts $out vdd}
     set x [mos $name sky130_fd_pr__pfet_01v8_lvt $m5_w $m5_l $x $contacts [lrepeat $m5_nf $gate]]
 }
-close_row
+close_row {} {first_p - first_n - outp - outn}
 
 # TRIM SWITCHES
 # Each bit's steering pair with its inverter, then the nulling resistors
@@ -352,7 +356,7 @@ for {set k 0} {$k < 5} {incr k} {
 }
 set x [chain XRZ1 sky130_fd_pr__res_high_po_0p69 $rz_l 1 $x first_p zero_p]
 set x [chain XRZ2 sky130_fd_pr__res_high_po_0p69 $rz_l 1 $x first_n zero_n]
-close_row {zero_p outp sink_p first_p cm_sense outn sink_n first_n zero_n}
+close_row {zero_p outp sink_p cm_sense outn sink_n zero_n} {first_p - first_n}
 
 # CAPACITORS
 # Both plates drop to the channel below, so that first_p and first_n stay
@@ -375,7 +379,7 @@ set array {
     {unit_bias unit_bias unit_bias unit_bias unit_bias}
     {unit_bias unit4 unit3 unit4 unit_bias}
     {unit_bias unit4 unit2 unit4 unit_bias}
-    {first_n unit3 unit1 unit3 unit0}
+    {unit0 unit3 unit1 unit3 first_n}
     {unit_bias unit4 unit2 unit4 unit_bias}
     {unit_bias unit4 unit3 unit4 unit_bias}
     {unit_bias unit_bias unit_bias unit_bias unit_bias}
@@ -431,7 +435,7 @@ foreach net [concat $matched [lsort [dict keys $channels_of]]] {
     if {$net in {vdd vss} || [dict exists $trunk_x $net]} continue
     if {[llength [dict get $channels_of $net]] > 1} {
         dict set trunk_x $net $x
-        set x [expr {$x + $track_pitch}]
+        set x [expr {$x + ($net in $matched ? 2 : 1) * $track_pitch}]
     }
 }
 set right_x [expr {$x + 1.5}]
