@@ -166,9 +166,10 @@ Layout
 - **Port pads too close.** The metal2 pads of the left-hand ports, 0.6 um square on a 0.7 um track
   pitch, broke the 0.14 um metal2 spacing rule in both Magic and KLayout. The tracks are now 0.8 um
   apart.
-- **Magic spun with no GDS.** Setting a port's index on a label that was not yet a port kept Magic at
-  full load for ten minutes, and it never reached `gds write`. Each port label is now made a port with
-  `port make`, and its index given there, while the box still sits on it.
+- **Magic spun with no GDS.** The first script gave the port indices with `port NAME index` (refused,
+  because the labels were not ports yet) and then called `port NAME make` for each port. Magic ran at
+  full load for ten minutes and never reached `gds write`. Each port label is now made a port with
+  `port make INDEX` while the box still sits on it, and the script runs in 4 s.
 - **Dummies kept by LVS.** The pair's end dummies had source and drain on tail and the gate on vss,
   and the trim array's end dummies had the gate on vdd. LVS kept them as extra devices
   (nfet_01v8_lvt 5 against 4, pfet_01v8 19 against 16). Every dummy now has its gate, source and drain
