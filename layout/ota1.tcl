@@ -101,18 +101,22 @@ set row_y 0.0
 set row_top 0.0
 set right_edge 0.0
 
-# A transistor with one ring, its ring on the left tied by metal1. contacts
-# lists the net of each source/drain strip, gates the net of each finger.
-# A "small" device has its source strip tied to the ring and its gate taken
-# out to the right, because its strips are too close for two stubs.
+# A transistor with one ring, its ring on the left tied by metal1. gates
+# lists the net of each finger, contacts the net of each source/drain strip:
+# one more than the fingers where neighbours share a strip, or two a finger
+# where every finger has its own diffusion. A "small" device has its source
+# strip tied to the ring and its gate taken out to the right, because its
+# strips are too close for two stubs.
 proc mos {name model w l x contacts gates {small 0}} {
     global row_y row_top right_edge gap
     set nf [llength $gates]
+    set split [expr {[llength $contacts] == 2 * $nf}]
     set p [sky130::${model}_defaults]
     dict set p w $w
     dict set p l $l
     dict set p nf $nf
     dict set p viagl 100
+    if {$split} {dict set p doverlap 0}
     box values [um $x] [um $row_y] [um $x] [um $row_y]
     magic::gencell sky130::$model $name {*}$p
     lassign [extent $name] bx1 by1 bx2 by2
@@ -120,19 +124,36 @@ proc mos {name model w l x contacts gates {small 0}} {
     set cy [expr {($by1 + $by2) / 2.0}]
     set top [expr {2 * $cy - $row_y}]
     set right [expr {2 * $cx - $x}]
-    set pitch [expr {$l + 0.29}]
     set gate_y [expr {$cy + $w / 2.0 + ([string match *pfet* $model] ? 0.32 : 0.275)}]
     set ring [expr {[string match *pfet* $model] ? "vdd" : "vss"}]
 
-    for {set k 0} {$k <= $nf} {incr k} {
-        set xk [expr {$cx + ($k - $nf / 2.0) * $pitch}]
-        if {$small && $k == 0} {
+    set fingers {}
+    set strips {}
+    if {$split} {
+        set pitch [expr {$l + 0.86}]
+        for {set j 0} {$j < $nf} {incr j} {
+            set xj [expr {$cx + ($j - ($nf - 1) / 2.0) * $pitch}]
+            lappend fingers $xj
+            lappend strips [expr {$xj - $l / 2.0 - 0.145}] [expr {$xj + $l / 2.0 + 0.145}]
+        }
+    } else {
+        set pitch [expr {$l + 0.29}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            lappend strips [expr {$cx + ($k - $nf / 2.0) * $pitch}]
+        }
+        for {set j 0} {$j < $nf} {incr j} {
+            lappend fingers [expr {$cx + ($j + 0.5 - $nf / 2.0) * $pitch}]
+        }
+    }
+
+    foreach xk $strips net $contacts {
+        if {$small && $xk == [lindex $strips 0]} {
             rect metal1 $x [expr {$cy - 0.1}] $xk [expr {$cy + 0.1}]
             continue
         }
         set yk [expr {$cy + $w / 2.0 - 0.13}]
         via 1 $xk $yk
-        pin [lindex $contacts $k] $xk $yk
+        pin $net $xk $yk
     }
 
     if {$small} {
@@ -144,10 +165,9 @@ proc mos {name model w l x contacts gates {small 0}} {
         via 1 $xg $gate_y
         pin [lindex $gates 0] $xg $gate_y
     } else {
-        for {set j 0} {$j < $nf} {incr j} {
-            set xj [expr {$cx + ($j + 0.5 - $nf / 2.0) * $pitch}]
+        foreach xj $fingers net $gates {
             via 1 $xj $gate_y
-            pin [lindex $gates $j] $xj $gate_y
+            pin $net $xj $gate_y
         }
     }
 
@@ -371,26 +391,26 @@ set resistor_channel $channel
 close_row {vss outp cm_sense cm_source_p cm_source_n outn sink_bias sink_p sink_n}
 
 # TRIM ARRAY
-# Seven rows of eight units between dummy rows, a dummy finger at each row
-# end. Units pair around shared drains; each bit sits symmetrically about
-# the array's centre, the diode fingers around the outside. An end dummy
-# has its gate, source and drain on the unit's drain, so that LVS drops it.
+# Seven rows of eight units between dummy rows, a dummy at each row end.
+# Every unit has its own diffusion, source left and drain right. Each bit
+# is symmetric about the array's centre, where the always-on unit (first_n)
+# and bit 0 sit, and the diode fingers (unit_bias) fill the outside.
 set array {
-    {unit_bias unit_bias unit_bias unit_bias unit_bias}
-    {unit_bias unit4 unit3 unit4 unit_bias}
-    {unit_bias unit4 unit2 unit4 unit_bias}
-    {unit0 unit3 unit1 unit3 first_n}
-    {unit_bias unit4 unit2 unit4 unit_bias}
-    {unit_bias unit4 unit3 unit4 unit_bias}
-    {unit_bias unit_bias unit_bias unit_bias unit_bias}
+    {unit_bias unit_bias unit_bias unit_bias unit_bias unit_bias unit_bias unit_bias}
+    {unit_bias unit4 unit4 unit3 unit3 unit4 unit4 unit_bias}
+    {unit_bias unit4 unit3 unit2 unit2 unit3 unit4 unit_bias}
+    {unit4 unit4 unit1 first_n unit0 unit1 unit4 unit4}
+    {unit_bias unit4 unit3 unit2 unit2 unit3 unit4 unit_bias}
+    {unit_bias unit4 unit4 unit3 unit3 unit4 unit4 unit_bias}
+    {unit_bias unit_bias unit_bias unit_bias unit_bias unit_bias unit_bias unit_bias}
 }
-set dummy_row [list [lrepeat 11 vdd] [lrepeat 10 vdd]]
+set dummy_row [list [lrepeat 20 vdd] [lrepeat 10 vdd]]
 set rows [list $dummy_row]
 foreach r $array {
-    lassign $r left a b c right
-    lappend rows [list \
-        [list $left $left vdd $a vdd $b vdd $c vdd $right $right] \
-        [concat $left [lrepeat 8 unit_bias] $right]]
+    set contacts {vdd vdd}
+    foreach net $r {lappend contacts vdd $net}
+    lappend contacts vdd vdd
+    lappend rows [list $contacts [concat vdd [lrepeat [llength $r] unit_bias] vdd]]
 }
 lappend rows $dummy_row
 set array_y $row_y
@@ -398,7 +418,7 @@ set i 0
 foreach r $rows {
     set array_x [mos XUNIT$i sky130_fd_pr__pfet_01v8 $unit_w $unit_l 0.0 {*}$r]
     incr i
-    close_row
+    close_row {} [expr {"first_n" in [lindex $r 0] ? {first_n -} : {}}]
 }
 
 # RESISTORS
