@@ -2,10 +2,11 @@ load ota1
 snap internal
 
 # SIZES
-# per-finger widths (um); the schematic's W is the finger width times the count
+# Widths are a finger's (um); the schematic's W is the finger width times
+# the count. Finger counts must stay even, because two fingers share a drain.
 set pair_w 12          ;# M1, M2
 set pair_l 3
-set pair_slots 8       ;# two-finger groups a side, ABBA
+set pair_slots 8       ;# two-finger groups a side, ABBA, even
 set mirror_w 4         ;# MB, MF, MQA, MQB, MR
 set mirror_l 8
 set mb_fingers 10
