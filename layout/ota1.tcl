@@ -2,7 +2,7 @@ load ota1
 snap internal
 
 # SIZES
-# Widths are a finger's (um); the schematic's W is the finger width times
+# Widths are a finger's (um), and the schematic's W is the finger width times
 # the count. Finger counts must stay even, because two fingers share a drain.
 set pair_w 12          ;# M1, M2
 set pair_l 3
@@ -77,9 +77,9 @@ proc via {level x y} {
     sky130::via${level}_draw
 }
 
-# A pin is a stub from (x, y) to its net's track in a channel: metal2 up
-# from a device below the channel ("up"), metal2 down from a resistor above
-# it ("drop"), metal4 down from a capacitor above it ("down").
+# A pin is a stub from (x, y) to its net's track in a channel, on metal2 up
+# from a device below the channel ("up"), on metal2 down from a resistor
+# above it ("drop") or on metal4 down from a capacitor above it ("down").
 set pins {}
 set channel 0
 proc pin {net x y {dir up} {target -1}} {
@@ -184,7 +184,7 @@ proc mos {name model w l x contacts gates {small 0}} {
 # A series chain of poly resistor bars, abutted so that their rings merge.
 # Chains of unequal length are not abutted, because the rings' contact rows
 # would then overlap off grid (licon.2). With a target channel the ends and
-# the ring tie drop to it from the bottom; a single bar rises from both ends.
+# the ring tie drop to it from the bottom. A single bar rises from both ends.
 proc chain {name model l count x net_a net_b {target -1}} {
     global row_y row_top right_edge gap
     set bars {}
@@ -232,8 +232,8 @@ proc chain {name model l count x net_a net_b {target -1}} {
     return [expr {$x + $gap}]
 }
 
-# A MIM capacitor; its top plate and the bottom plate's metal4 strip both
-# drop to the channel below. The top plate is the first net.
+# A MIM capacitor whose top plate and bottom-plate strip (metal4) both drop
+# to the channel below. The top plate is the first net.
 proc mim {name side x top_net bottom_net} {
     global row_y row_top right_edge gap
     set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
@@ -251,10 +251,13 @@ proc mim {name side x top_net bottom_net} {
 }
 
 # CHANNELS
-# Every net that has a pin in the channel above the row gets one metal3
-# track there; extra nets are those of devices above that drop into it,
-# and the nets in first take the lowest tracks in that order, where "-"
-# leaves a track empty to keep matched nets apart.
+# Devices keep to metal1. Stubs run on metal2 (metal4 from capacitors),
+# the tracks in the channel above each row on metal3, and the trunks that
+# join channels on metal4 right of the devices, so wires cross only on
+# different layers. Every net with a pin in a channel gets one track there.
+# The extra nets come from devices above that drop into the channel, and
+# the nets in first take the lowest tracks in that order, where "-" leaves
+# a track empty to keep matched nets apart.
 set tracks [dict create]
 proc close_row {{extra {}} {first {}}} {
     global pins channel row_y row_top tracks track_pitch margin
