@@ -43,10 +43,10 @@ set m7_nf 4
 set mbs_w 4            ;# MBS, a finger
 set mbs_l 8
 set mbs_nf 4
-set cc_side 29         ;# CC1, CC2
+set cc_side 30         ;# CC1, CC2
 set ca_side 20         ;# CA1, CA2
 set cs_side 6          ;# CS1, CS2
-set rz_l 5.21          ;# RZ1, RZ2, res_high_po_0p69
+set rz_l 3.5           ;# RZ1, RZ2, res_high_po_0p69
 set rb_l 124.28        ;# RB1_*, RB2_*, res_high_po_0p35
 set rb_units 4
 set rs_l 174.06        ;# RS1_*, RS2_*, res_high_po_0p69
