@@ -408,7 +408,8 @@ set array {
     {unit_bias unit4 unit4 unit3 unit3 unit4 unit4 unit_bias}
     {unit_bias unit_bias unit_bias unit_bias unit_bias unit_bias unit_bias unit_bias}
 }
-set dummy_row [list [lrepeat 20 vdd] [lrepeat 10 vdd]]
+set columns [expr {[llength [lindex $array 0]] + 2}]
+set dummy_row [list [lrepeat [expr {2 * $columns}] vdd] [lrepeat $columns vdd]]
 set rows [list $dummy_row]
 foreach r $array {
     set contacts {vdd vdd}
