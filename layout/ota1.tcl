@@ -43,7 +43,7 @@ set m7_nf 4
 set mbs_w 4            ;# MBS, a finger
 set mbs_l 8
 set mbs_nf 4
-set cc_side 30         ;# CC1, CC2
+set cc_side 29.31      ;# CC1, CC2: 1.82 pF with the fringe the extraction adds
 set ca_side 20         ;# CA1, CA2
 set cs_side 6          ;# CS1, CS2
 set rz_l 3.5           ;# RZ1, RZ2, res_high_po_0p69
