@@ -181,3 +181,10 @@ Layout
   devices carries 0.067 µm² of metal1. It is widened to 0.5 µm.
 - **Metal1 spacing at the nulling resistors (met1.2).** The via on the upper end of RZ sat 0.115 µm from
   the ring's metal1. It now sits 0.4 µm from the bar's centre.
+- **OTA1 slower once drawn.** With both cells extracted, OTA1's unity gain at ss_hot fell from
+  13.75 MHz on the schematic to 12.56 MHz, 5 % above its row, and the phase margin at ff_hot from
+  59.2° to 55.2°. The first-stage nets carry 176 fF and 193 fF of wiring (the metal3 channels run the
+  cell's width and the trim array sits at the far end), and each Cc unit gains 0.08 pF of fringe to
+  its bottom plate. Cc was cut to 29.31 µm a side, so that with the fringe it is again 1.82 pF, which
+  gives 13.0 MHz at ss_hot and 53.3° at ff_hot (`signoff sim signoff/lahmon.toml ota1_ac`, four
+  corners, commit 798dfc0). The wiring itself is left as drawn.
