@@ -139,3 +139,43 @@ offset at code 16, takes the nearest code, compares it with its two neighbours, 
 the least offset. It then measures the offset at that code at the corner's own temperature and supply.
 A DC servo in the testbench feeds integrator 1's output back to the input, so each measurement is one
 operating point.
+
+Layout
+------
+
+Integrator 1 is drawn as two cells, ota1 and int1_rc, each by a short Magic Tcl script under layout/
+(``make layout`` writes build/layout/CELL.gds). The scripts place the PDK's own device generators and
+join them with straight metal. Every size and finger count is a named value at the top of its script,
+and every position is computed from those values, so a resize is an edit and a rerun. The rows of
+signoff/lahmon.toml that use either cell simulate its extracted netlist, and spice/integ1.spice keeps
+estimated loads only for the wires between the cells and to integrator 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Matching
+   * - ota1
+     - 180.7 µm x 366.2 µm
+     - Input pair in one row of two-finger groups around shared drains, ABBA, with a dummy at each end.
+       Loads interdigitated (A BB AA BB AA B). Every ibias mirror finger is the same 4/8 device. Trim
+       units in a 7 x 8 array ringed by dummies, each bit symmetric about both axes, the always-on unit
+       and bit 0 at the centre.
+   * - int1_rc
+     - 54,626 µm²
+     - The 24 resistor units of both halves of Rin1 and Rdac1 in one row, mirrored about its centre, with
+       a dummy at each end. Ci1 in four rows of four units, p n n p, so both halves share one centroid.
+
+The first-stage nets of ota1 run on metal3 channels across the cell and carry about 180 fF each, and
+the Cc units gain 0.08 pF of fringe, so Cc is drawn 4.5 % small to land on 1.82 pF. Ci1 is drawn the
+same way. The labels of ota1's top cell are its ports and the four nets that the testbenches probe
+(tail, cm_gate, cm_sense, cm_error).
+
+.. image:: ota1_layout.png
+   :width: 45 %
+
+.. image:: int1_rc_layout.png
+   :width: 45 %
+
+The pictures are drawn from the built GDS by layout/picture.py (``make pictures``).
