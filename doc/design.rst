@@ -154,20 +154,20 @@ estimated loads only for the wires between the cells and to integrator 2.
    :header-rows: 1
 
    * - Cell
-     - Size
+     - Area (µm²)
      - Matching
    * - ota1
-     - 180.7 µm x 366.2 µm
+     - 66,055
      - Input pair in one row of two-finger groups around shared drains, ABBA, with a dummy at each end.
        Loads interdigitated (A BB AA BB AA B). Every ibias mirror finger is the same 4/8 device. Trim
        units in a 7 x 8 array ringed by dummies, each bit symmetric about both axes, the always-on unit
        and bit 0 at the centre.
    * - int1_rc
-     - 54,626 µm²
+     - 54,626
      - The 24 resistor units of both halves of Rin1 and Rdac1 in one row, mirrored about its centre, with
        a dummy at each end. Ci1 in four rows of four units, p n n p, so both halves share one centroid.
 
-The first-stage nets of ota1 run on metal3 channels across the cell and carry about 180 fF each, and
+The areas are those of ``signoff run signoff/integ1.toml`` at commit 798dfc0. The first-stage nets of ota1 run on metal3 channels across the cell and carry about 180 fF each, and
 the Cc units gain 0.08 pF of fringe, so Cc is drawn 4.5 % small to land on 1.82 pF. Ci1 is drawn the
 same way. The labels of ota1's top cell are its ports and the four nets that the testbenches probe
 (tail, cm_gate, cm_sense, cm_error).
