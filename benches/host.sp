@@ -14,7 +14,9 @@
 * A 288-clock run then takes 3 minutes instead of 5, and the count at tt and 0.5 FS moved by one.
 * Gear integration, because trap rings across the falling clock edge at ff_hot with 0.3 ns steps
 * and flips rzlogic's q latch in about 10 clocks of 256; a 25 ps step under trap agrees with gear.
-.option reltol=1e-3 method=gear
+* KLU and a 10 ns step ceiling halve the run on the extracted integrator 1, whose dummies and
+* wiring capacitance had doubled it.
+.option reltol=1e-3 method=gear klu
 
 * SUPPLY, REFERENCES AND BIAS
 vsup sup 0 pwl(0 0 {tramp} {vdd})

@@ -19,7 +19,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(dout) v(sup) v(refp_host) v(refn_host) v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n) v(vdd) v(vrefp) v(vrefn) i(vsup) i(vrefp) i(vrefn)
-tran 5n 289.5u 0 5n
+tran 5n 289.5u 0 10n
 linearize
 let clk = v(clk)
 let dout = v(dout)
