@@ -147,6 +147,13 @@ Whole modulator
   128, and so does gear at the usual step, so the modulator decks now use gear. No circuit was changed.
 - **Parameter name clash.** `.csparam vdd` clashes with the node vdd in `$&vdd`, so the deck failed to
   write its parameters. The supply is exported as `supply`.
+- **Run time doubled on the extracted integrator 1.** With ota1 and int1_rc extracted, a 288-clock
+  mod_dc at tt took 9.0 minutes of one thread (commit 798dfc0), against 4.5 minutes on the schematics.
+  On the first 25 µs, the extracted ota1 alone took the run from 56 s to 110 s: about a third of that
+  is its extra devices (finger groups of the pair and the dummies, 249 against 149) and the rest its
+  wiring capacitance. KLU in place of ngspice's default solver and a 10 ns ceiling on the time step
+  bring those 25 µs to 52 s. The counts at tt stayed within one of the earlier runs (65, 167 and 191
+  ones at -0.5, 0.3 and 0.5 FS, commit c0b6f8d).
 
 Layout
 ------
