@@ -64,7 +64,10 @@ def read_table(path):
         cells = [cell.strip() for cell in line[1:-1].split("|")]
         if len(cells) != len(TABLE_HEADER):
             raise CrossingError(f"{path}: {len(cells)} cells in: {line}")
-        rows.append(dict(zip(TABLE_HEADER, cells)))
+        row = dict(zip(TABLE_HEADER, cells))
+        if not row["Worst"] or not row["Status"]:
+            raise CrossingError(f"{path}: no figure for the row {row['Row']}")
+        rows.append(row)
     if not rows:
         raise CrossingError(f"{path}: the table has no rows")
     return rows
@@ -78,9 +81,13 @@ def run_case(case, root="."):
     result = subprocess.run(command, cwd=root, capture_output=True, text=True)
     (Path(root) / OUT).mkdir(parents=True, exist_ok=True)
     (Path(root) / OUT / f"{case.name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
+    # signoff sim exits with 1 when a row is missed, and a missed row is a result here.
+    if result.returncode not in (0, 1):
         raise CrossingError(f"{case.name}: signoff sim exited with {result.returncode}")
-    return read_table(Path(root) / out / "spec" / "table.md")
+    rows = read_table(Path(root) / out / "spec" / "table.md")
+    if result.returncode == 1 and not any(row["Status"].startswith("missed") for row in rows):
+        raise CrossingError(f"{case.name}: signoff sim exited with 1 and no row was missed")
+    return rows
 
 
 # DOCUMENT

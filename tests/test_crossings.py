@@ -49,3 +49,11 @@ def test_document_names_commit_and_failure(tmp_path):
     assert "commit abc1234" in text
     assert "748.91 ohm" in text and "missed on the schematic" in text
     assert "The run failed: signoff sim exited with 1." in text
+
+
+def test_row_without_figure(tmp_path):
+    path = tmp_path / "table.md"
+    lines = open(CASE).read().splitlines()
+    path.write_text("\n".join(lines[:2] + ["| rz short at 0.9 V | at most 10000 |  | ohm | tt |  |  | error |"]) + "\n")
+    with pytest.raises(crossings.CrossingError):
+        crossings.read_table(path)
