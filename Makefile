@@ -1,5 +1,7 @@
 CELLS   := ota1 ota2 int1_rc int2_rc dac_sw comp rzlogic bias
 PYTHON  ?= python3
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 CONFIG  := signoff/lahmon.toml
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 

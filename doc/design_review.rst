@@ -90,7 +90,81 @@ and the test or run that covers it. The state column gives the figures of the la
      - OTA1's gain and bandwidth rows are judged only on the schematic, so a layout that loses 10 % of
        bandwidth would ship with every row met.
      - blocks a row
-     - A configuration of kind analog for the drawn integrator 1 holds its extracted gain, bandwidth,
-       margins and trimmed offset to the same limits, and feeds the model's OTA1 parameters.
-     - pending (integ1 layout not drawn)
-     - not built
+     - Integrator 1 is drawn (ota1, int1_rc), and every row of signoff/lahmon.toml that uses either
+       cell simulates the extracted netlist. The configuration integ1, of kind analog, holds the two
+       drawn cells to DRC, LVS and the locked ota1_gain row.
+     - signoff run on both configurations; the model's OTA1 parameters come with the model (pending)
+     - met on the extracted cells: integ1 SIGNOFF PASS, ota1_gain 70.2 dB at worst; the drawing cost
+       1.2 MHz of unity gain at ss_hot, and trimming Cc for its fringe won back 0.45 MHz (13.0 MHz)
+   * - V1
+     - 48 res_high_po devices were 1 µm wide, a width the PDK does not draw, so they would extract as
+       an uncharacterised generic device.
+     - blocks a row
+     - Every res_high_po uses the PDK's symbols at 0.35, 0.69 or 1.41 µm in equal units, keeping each
+       ratio (Rin1 and Rdac1 share one 56.4 kΩ unit, 8 and 4 of it).
+     - every block bench, rerun; int1_rc and ota1 extract under the PDK's resistor names (lvs)
+     - met: ones density and power at tt unchanged (167 ones at 0.3 FS)
+   * - V2
+     - The Ci units were 33.83 µm and 37.06 µm a side, beyond the 30 µm generator.
+     - blocks a row
+     - Ci1 is 8 units a side and Ci2 2 units, each within 30 µm; Ci1's units are trimmed for the fringe
+       that the extraction adds.
+     - integ1 drc and lvs
+     - met: int1_rc DRC- and LVS-clean, Ci1 9.22 pF extracted
+   * - V3
+     - Integrator 1's loop had 5.2 dB of gain margin at ss_cold against the 6 dB row, with the loop
+       gain flat above 30 MHz.
+     - degrades margin
+     - The flat part is the nulling resistor's path (β gm1 (Rz - 1/gm2) above 1/(2π Rz Cc)). Rz is cut
+       to 2.17 kΩ and Cc raised to 1.82 pF, within 113 µA.
+     - ota1_gain_margin on the extracted cells at every corner
+     - met: 9.2 dB at worst (ss_cold); phase margin 53.3° at ff_hot, below the 60° budget and above the
+       45° row
+   * - V4
+     - mod_dc and mod_sine repeated their host section.
+     - style
+     - One included deck, benches/host.sp.
+     - mod_dc, mod_sine
+     - done
+   * - V5
+     - A -6 dBFS sine over 8,192 clocks at ss_cold reads 75.8 dB without noise, against about 84 dB
+       for ideal integrators with the same coefficients.
+     - degrades margin
+     - V5_FIX
+     - ``make long-spectrum`` (outside CI), run before and after
+     - V5_STATE
+   * - W1
+     - A device probe in ota1_ac voids every run on an extracted netlist, and the AC benches held
+       copies of integ1's estimated loads.
+     - blocks rows
+     - The OTA benches read the tail margin from the tail net against a testbench replica of one tail
+       finger, and probe only labelled nets. The estimated loads are one subcircuit per integrator,
+       and integ1's keeps only the wires outside the drawn cells.
+     - ota1_ac on the extracted cells in CI
+     - met
+   * - W2
+     - The planned model fault could not be caught: a schematic patch does not reach an extracted
+       cell, and the agreement row does not depend on gm.
+     - blocks a fault
+     - The model fault will aim at the SNDR row in a block whose value the model reads.
+     - fault_model (pending, with the model)
+     - open
+   * - W3
+     - Choosing gm after the drawing moves the trim step, which has little room at ff_hot.
+     - degrades margin
+     - The layout scripts keep every size and finger count as a named value and compute positions
+       from them. A copy of layout/ota1.tcl with 11 values changed stayed DRC-clean.
+     - trim_step, trim_step_corner and ota1_ugbw after any resize
+     - ready; the gm choice comes with the model
+   * - W4
+     - The plan allowed OTA1 140 µA for the gain margin, which the ota1_current row forbids.
+     - blocks a row
+     - The gain-margin cure stays within 120 µA.
+     - ota1_current in CI
+     - met: 113.1 µA at tt
+   * - W5
+     - At ibias ±20 % or a 48 % or 52 % clock no mend can hold every row.
+     - product accuracy
+     - ibias and duty are characterisation, recorded in doc/crossings.rst for the datasheet.
+     - ``make crossings``
+     - W5_STATE

@@ -98,12 +98,18 @@ The picture was drawn by `make sim` at commit 6b0ce43 (mod_dc at tt and 0.3 FS, 
 
 ## Set-up
 
-The project needs ngspice, xschem, GNU make, Python 3 with the packages in requirements.txt, the
-SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges every row below. Only a
-run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
-listed, with its reason, in signoff/pending.
+The project needs ngspice, xschem, Magic, Netgen, KLayout (its Python module, for the layout
+pictures), GNU make, Python 3 with the packages in requirements.txt, the SKY130 PDK under
+`$PDK_ROOT`, and `signoff`, the sign-off tool that judges every row above. Only a run whose last line
+is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed, with its
+reason, in signoff/pending.
 
-    make sim     # the modulator at tt on a 0.3 FS DC input: ones density, build/sim/mod_dc.png
-    make test    # what CI runs: netlists, unit tests, signoff run on every configuration
+    make netlist     # xschem leaves into build/netlist/
+    make layout      # ota1 and int1_rc from their Magic scripts into build/layout/
+    make test        # what CI runs: netlists, layouts, unit tests, signoff run on every configuration
+    make sim         # the modulator at tt on a 0.3 FS DC input: ones density, build/sim/mod_dc.png
+    make pictures    # doc/ota1_layout.png and doc/int1_rc_layout.png from the built layouts
+    make crossings   # every block bench once at the crossings of the ranges, into doc/crossings.rst
 
-`.ci/run` installs the Python packages and calls `make test`.
+`.ci/run` installs the Python packages and calls `make test`. signoff/lahmon.toml holds the whole
+modulator (kind models) and signoff/integ1.toml the drawn first integrator (kind analog).
