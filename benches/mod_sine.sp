@@ -2,6 +2,9 @@
 
 .include benches/host.sp
 
+* KLU fails this deck's first time point (a singular matrix at zero supply), so it keeps Sparse.
+.option sparse
+
 .param amp_fs=0.5 fin=7812.5
 .param vamp={amp_fs*1.0}
 .csparam vin_fs={amp_fs}

@@ -154,6 +154,9 @@ Whole modulator
   wiring capacitance. KLU in place of ngspice's default solver and a 10 ns ceiling on the time step
   bring those 25 µs to 52 s. The counts at tt stayed within one of the earlier runs (65, 167 and 191
   ones at -0.5, 0.3 and 0.5 FS, commit c0b6f8d).
+- **KLU failed mod_sine's first time point.** With KLU the sine deck stopped at its first time point
+  with a singular matrix (every supply starts at 0 V), while mod_dc ran at every corner and crossing.
+  mod_sine keeps ngspice's Sparse solver, so only the ceiling on its time step is raised.
 
 Layout
 ------
