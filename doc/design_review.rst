@@ -75,8 +75,9 @@ and the test or run that covers it. The state column gives the figures of the la
        1.9 %FS.
      - product accuracy
      - The datasheet states the duty tolerance and gain against duty.
-     - a mod_dc case at 48 % and 52 % duty outside CI (not run yet)
-     - open
+     - mod_dc at 48 % and 52 % duty in ``make crossings`` (doc/crossings.rst)
+     - run: the density error at ±0.5 FS reaches 1.6 %FS at 48 % and 3.1 %FS at 52 % duty, against
+       0.8 %FS at 50 %; the datasheet's duty window is pending with the datasheet
    * - T1
      - Trim polarity was undefined between the trim array and the search logic. An array that lowers
        the density with the code and a search that expects the opposite end at code 31.
@@ -167,4 +168,5 @@ and the test or run that covers it. The state column gives the figures of the la
      - product accuracy
      - ibias and duty are characterisation, recorded in doc/crossings.rst for the datasheet.
      - ``make crossings``
-     - W5_STATE
+     - run (doc/crossings.rst, commit 16193b9): at 4 µA OTA1's unity gain is 12.7 MHz at tt, at 6 µA the
+       OTA currents pass their budgets (139 µA and 57 µA); every other row holds at both
