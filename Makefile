@@ -3,7 +3,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/lahmon.toml
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist sim test signoff clean
+.PHONY: all netlist sim test signoff clean long-spectrum
 
 all: netlist
 
@@ -16,6 +16,17 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 
 sim: netlist
 	$(PYTHON) -m lahmon.sim
+
+# Hours on one thread, so it stays out of CI and out of signoff/.
+CORNER ?= ss_cold
+CLOCKS ?= 8192
+BIN    ?= 5
+LONG   := build/long_spectrum/$(CORNER)-$(shell git rev-parse --short HEAD)
+
+long-spectrum: netlist
+	signoff sim benches/long.toml long_sine --corner $(CORNER) --at clocks=$(CLOCKS) --at bin=$(BIN) --out $(LONG)
+	cp $(LONG)/spec/long_sine/$(CORNER)*/spectrum.png build/long_spectrum_$(CORNER).png
+	@echo "picture build/long_spectrum_$(CORNER).png"
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
