@@ -97,3 +97,76 @@ Whole modulator
   128, and so does gear at the usual step, so the modulator decks now use gear. No circuit was changed.
 - **Parameter name clash.** `.csparam vdd` clashes with the node vdd in `$&vdd`, so the deck failed to
   write its parameters. The supply is exported as `supply`.
+- **Raised in-band floor at ss_cold on the long sine record.** A record of 8,192 clocks on the
+  transistors (-6 dBFS sine on bin 5, Hann window, gear, reltol 1e-4) was reported at 75.8 dB at
+  ss_cold against about 84 dB for ideal integrators, with a raised floor and no large harmonic. We
+  found no cause in the circuits. The floor belongs to the loop at the corner's RC, and the rest is the
+  spread of a single record. No circuit was changed.
+
+  The transistors were compared clock by clock with the ideal loop (lahmon.model) driven by the same
+  bits and input. The testbench was the long_sine deck cut to 1,024 clocks, with integrators of the
+  voltage across Rin1, Rdac1, Rin2 and Rdac2 added in the testbench. Each clock's change of int1 was
+  referred to the input and its error regressed on the present, previous and next bits, the states
+  and the input:
+
+  - After the gain and delay terms, the error left is 7.3e-6 FS rms and -119 dBFS in band at ss_cold
+    (2.8e-6 FS and -133 dBFS at tt), 35 dB under the ideal loop's quantization noise. Its terms in the
+    product of the present and previous bits are below 1e-6 FS.
+  - DAC1's charge changes by 8e-6 of a pulse with the product of the present and previous bits, so
+    the rz short (2.4 kΩ at ss_cold) leaves no charge from one pulse to the next that matters.
+  - The comparator took the sign of int2 at the rising edge in 1,024 of 1,024 clocks.
+  - int1 stayed within 0.72 V to 1.05 V and int2 within 0.78 V to 1.01 V on each output, and the
+    summing nodes within 5 mV, so neither OTA leaves its range at ss_cold (1.62 V).
+
+  At ss_cold the resistors are 9.4 % and Ci1 and Ci2 12.1 % above nominal, so a1, c1 and a2 fall by
+  18.5 % and k2/k1 = a2/(a1 c1) rises from 2.0 to 2.45. On the same record the ideal loop gives
+  82.9 dB with the nominal coefficients and 77.8 dB with the ss_cold values, where the in-band noise
+  rises from -91.1 dBFS to -84.4 dBFS near the band edge. The figure of one record also depends on
+  where the input falls among the tones of a second-order one-bit loop. The table gives the ideal
+  loop on this record with each corner's RC, and over 100 draws of 1 % error on each coefficient and
+  up to 0.2 dB on the amplitude (`python3 -m lahmon.model` gives the first column).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - RC of corner
+       - k2/k1
+       - SNDR (dB)
+       - median of 100 (dB)
+       - lowest 10 % below (dB)
+       - least (dB)
+     * - tt
+       - 2.00
+       - 82.7
+       - 83.2
+       - 81.3
+       - 79.5
+     * - ss_cold
+       - 2.45
+       - 77.8
+       - 82.1
+       - 80.2
+       - 78.4
+     * - ss_hot
+       - 2.61
+       - 81.1
+       - 81.4
+       - 79.5
+       - 75.7
+     * - ff_hot
+       - 1.58
+       - 81.7
+       - 82.5
+       - 80.3
+       - 79.0
+
+  The resistances and capacitances came from an operating point and a 10 kHz AC run of int1_rc and
+  int2_rc at each corner. The transistor runs were made at commit 8c36874, whose circuits are those
+  of c06738f. The 1,088.5-clock comparison runs took 33 minutes at tt and 68 minutes at ss_cold on
+  one thread, on a shared machine.
+
+  `make long-spectrum` (CORNER, CLOCKS and BIN, default ss_cold, 8,192 and 5, with 64 settling
+  clocks) repeats the long record on the transistors. It uses benches/long.toml, which is kept out of
+  signoff/ so that CI does not run it, and it prints the SNDR, the in-band noise, the floor and the
+  largest harmonic, and writes build/long_spectrum_CORNER.png. The long_sine deck repeats the host
+  lines of mod_dc and mod_sine.

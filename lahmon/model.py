@@ -89,3 +89,24 @@ def sndr(coefficients=NOMINAL, clocks=8192, signal_bin=5, amplitude=0.5, settle=
     bits, _, _ = simulate(settle + clocks, sine(amplitude, frequency), coefficients, clock)
     figures, _ = spectrum.analyse(2.0 * bits[settle:] - 1.0, signal_bin, clock)
     return figures
+
+
+def main(argv=None):
+    import sys
+
+    argv = sys.argv[1:] if argv is None else argv
+    if argv and len(argv) != 5:
+        sys.exit("model: give no arguments, or rin1 ci1 rin2 rdac2 ci2 in ohm and farad")
+    try:
+        coefficients = Coefficients.from_rc(*map(float, argv)) if argv else NOMINAL
+    except (ValueError, ZeroDivisionError) as error:
+        sys.exit(f"model: {error}")
+    print(f"a1 = {coefficients.a1:.5g}")
+    print(f"c1 = {coefficients.c1:.5g}")
+    print(f"a2 = {coefficients.a2:.5g}")
+    for name, value in sndr(coefficients).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

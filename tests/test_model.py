@@ -55,3 +55,11 @@ def test_nominal_sndr():
     figures = model.sndr()
     assert figures["sndr_db"] == pytest.approx(82.9, abs=0.5)
     assert figures["signal_dbfs"] == pytest.approx(-6.02, abs=0.05)
+
+
+@pytest.mark.parametrize("arguments", [["451e3", "9.24e-12"], ["451e3", "x", "451e3", "939.6e3", "2.77e-12"],
+                                       ["451e3", "0", "451e3", "939.6e3", "2.77e-12"]])
+def test_command_refuses_bad_values(arguments):
+    with pytest.raises(SystemExit) as stop:
+        model.main(arguments)
+    assert stop.value.code not in (0, None)

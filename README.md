@@ -105,5 +105,6 @@ listed, with its reason, in signoff/pending.
 
     make sim     # the modulator at tt on a 0.3 FS DC input: ones density, build/sim/mod_dc.png
     make test    # what CI runs: netlists, unit tests, signoff run on every configuration
+    make long-spectrum   # 8,192-clock sine record at ss_cold on transistors, SNDR and spectrum; hours, not in CI
 
 `.ci/run` installs the Python packages and calls `make test`.
