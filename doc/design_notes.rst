@@ -105,17 +105,19 @@ Whole modulator
 
   The transistors were compared clock by clock with the ideal loop (lahmon.model) driven by the same
   bits and input. The testbench was the long_sine deck cut to 1,024 clocks, with integrators of the
-  voltage across Rin1, Rdac1, Rin2 and Rdac2 added in the testbench. Each clock's change of int1 was
+  voltage across Rin1, Rdac1, Rin2 and Rdac2 added in the testbench. It was run at tt, and at ss_cold
+  once with each sign of the sine so that both peaks are covered. Each clock's change of int1 was
   referred to the input and its error regressed on the present, previous and next bits, the states
   and the input:
 
   - After the gain and delay terms, the error left is 7.3e-6 FS rms and -119 dBFS in band at ss_cold
-    (2.8e-6 FS and -133 dBFS at tt), 35 dB under the ideal loop's quantization noise. Its terms in the
-    product of the present and previous bits are below 1e-6 FS.
-  - DAC1's charge changes by 8e-6 of a pulse with the product of the present and previous bits, so
-    the rz short (2.4 kΩ at ss_cold) leaves no charge from one pulse to the next that matters.
-  - The comparator took the sign of int2 at the rising edge in 1,024 of 1,024 clocks.
-  - int1 stayed within 0.72 V to 1.05 V and int2 within 0.78 V to 1.01 V on each output, and the
+    (-123 dBFS with the sine inverted, and 2.8e-6 FS and -133 dBFS at tt), 35 dB or more under the
+    ideal loop's quantization noise. Its terms in the product of the present and previous bits are
+    below 5e-6 FS.
+  - DAC1's charge changes by at most 1e-5 of a pulse with the product of the present and previous
+    bits, so the rz short (2.4 kΩ at ss_cold) leaves no charge from one pulse to the next that matters.
+  - The comparator took the sign of int2 at the rising edge in 2,048 of 2,048 clocks at ss_cold.
+  - int1 stayed within 0.72 V to 1.06 V and int2 within 0.77 V to 1.02 V on each output, and the
     summing nodes within 5 mV, so neither OTA leaves its range at ss_cold (1.62 V).
 
   At ss_cold the resistors are 9.4 % and Ci1 and Ci2 12.1 % above nominal, so a1, c1 and a2 fall by
@@ -162,8 +164,8 @@ Whole modulator
 
   The resistances and capacitances came from an operating point and a 10 kHz AC run of int1_rc and
   int2_rc at each corner. The transistor runs were made at commit 8c36874, whose circuits are those
-  of c06738f. The 1,088.5-clock comparison runs took 33 minutes at tt and 68 minutes at ss_cold on
-  one thread, on a shared machine.
+  of c06738f. The 1,088.5-clock comparison runs took 33 minutes at tt and 68 and 73 minutes at
+  ss_cold on one thread, on a shared machine.
 
   `make long-spectrum` (CORNER, CLOCKS and BIN, default ss_cold, 8,192 and 5, with 64 settling
   clocks) repeats the long record on the transistors. It uses benches/long.toml, which is kept out of
