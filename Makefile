@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 CONFIG  := signoff/lahmon.toml
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist layout pictures sim crossings test signoff clean
+.PHONY: all netlist layout pictures sim crossings long-spectrum test signoff clean
 
 all: netlist
 
@@ -37,6 +37,17 @@ sim: netlist
 # Once, outside CI: every block bench at the crossings of the ranges, into doc/crossings.rst.
 crossings: netlist layout
 	$(PYTHON) -m lahmon.crossings
+
+# Hours on one thread, so it stays out of CI and out of signoff/.
+CORNER ?= ss_cold
+CLOCKS ?= 8192
+BIN    ?= 5
+LONG   := build/long_spectrum/$(CORNER)-$(shell git rev-parse --short HEAD)
+
+long-spectrum: netlist
+	signoff sim benches/long.toml long_sine --corner $(CORNER) --at clocks=$(CLOCKS) --at bin=$(BIN) --out $(LONG)
+	cp $(LONG)/spec/long_sine/$(CORNER)*/spectrum.png build/long_spectrum_$(CORNER).png
+	@echo "picture build/long_spectrum_$(CORNER).png"
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -131,9 +131,15 @@ and the test or run that covers it. The state column gives the figures of the la
      - A -6 dBFS sine over 8,192 clocks at ss_cold reads 75.8 dB without noise, against about 84 dB
        for ideal integrators with the same coefficients.
      - degrades margin
-     - V5_FIX
+     - No circuit defect was found, so no circuit was changed. Clock by clock against the ideal loop
+       driven by the same bits, integrator 1's leftover error is -119 dBFS in band at ss_cold, the rz
+       short leaves under 1e-5 of a pulse to the next, and neither OTA leaves its range. The loop's own
+       coefficients move with RC (k2/k1 2.45 at ss_cold), which takes the ideal loop to 77.8 dB on this
+       record, and a single record's figure spreads by several dB with amplitude and coefficients.
      - ``make long-spectrum`` (outside CI), run before and after
-     - V5_STATE
+     - open: the 8,192-clock record at ss_cold had not finished by this run, so the 75.8 dB is not
+       reproduced and no after-run was made; the SNDR row, judged by the model, will hold the
+       coefficients' spread (pending noise_shaping)
    * - W1
      - A device probe in ota1_ac voids every run on an extracted netlist, and the AC benches held
        copies of integ1's estimated loads.

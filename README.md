@@ -110,6 +110,7 @@ reason, in signoff/pending.
     make sim         # the modulator at tt on a 0.3 FS DC input: ones density, build/sim/mod_dc.png
     make pictures    # doc/ota1_layout.png and doc/int1_rc_layout.png from the built layouts
     make crossings   # every block bench once at the crossings of the ranges, into doc/crossings.rst
+    make long-spectrum   # 8,192-clock sine record at ss_cold on transistors, SNDR and spectrum; hours, not in CI
 
 `.ci/run` installs the Python packages and calls `make test`. signoff/lahmon.toml holds the whole
 modulator (kind models) and signoff/integ1.toml the drawn first integrator (kind analog).
