@@ -5,6 +5,13 @@ from lahmon import crossings
 CASE = "tests/cases/crossings_table.md"
 
 
+def table_with(tmp_path, rows):
+    """The case's header and rule line followed by the given rows, as a table file."""
+    path = tmp_path / "table.md"
+    path.write_text("\n".join(open(CASE).read().splitlines()[:2] + rows) + "\n")
+    return path
+
+
 def test_rows_in_order():
     rows = crossings.read_table(CASE)
     assert [row["Worst"] for row in rows] == ["748.91", "5.2297"]
@@ -25,16 +32,13 @@ def test_wrong_header(tmp_path):
 
 
 def test_short_row(tmp_path):
-    path = tmp_path / "table.md"
-    lines = open(CASE).read().splitlines()
-    path.write_text("\n".join(lines[:2] + ["| rz short | at most 10000 | 748.91 |"]) + "\n")
+    path = table_with(tmp_path, ["| rz short | at most 10000 | 748.91 |"])
     with pytest.raises(crossings.CrossingError):
         crossings.read_table(path)
 
 
 def test_no_rows(tmp_path):
-    path = tmp_path / "table.md"
-    path.write_text("\n".join(open(CASE).read().splitlines()[:2]) + "\n")
+    path = table_with(tmp_path, [])
     with pytest.raises(crossings.CrossingError):
         crossings.read_table(path)
 
@@ -52,8 +56,6 @@ def test_document_names_commit_and_failure(tmp_path):
 
 
 def test_row_without_figure(tmp_path):
-    path = tmp_path / "table.md"
-    lines = open(CASE).read().splitlines()
-    path.write_text("\n".join(lines[:2] + ["| rz short at 0.9 V | at most 10000 |  | ohm | tt |  |  | error |"]) + "\n")
+    path = table_with(tmp_path, ["| rz short at 0.9 V | at most 10000 |  | ohm | tt |  |  | error |"])
     with pytest.raises(crossings.CrossingError):
         crossings.read_table(path)
