@@ -39,15 +39,16 @@ crossings: netlist layout
 	$(PYTHON) -m lahmon.crossings
 
 # Hours on one thread, so it stays out of CI and out of signoff/.
-CORNER ?= ss_cold
+CORNER ?= tt
 CLOCKS ?= 8192
 BIN    ?= 5
-LONG   := build/long_spectrum/$(CORNER)-$(shell git rev-parse --short HEAD)
+RELTOL ?= 1e-4
+LONG   := build/long_spectrum/$(CORNER)-$(RELTOL)-$(shell git rev-parse --short HEAD)
 
-long-spectrum: netlist
-	signoff sim benches/long.toml long_sine --corner $(CORNER) --at clocks=$(CLOCKS) --at bin=$(BIN) --out $(LONG)
-	cp $(LONG)/spec/long_sine/$(CORNER)*/spectrum.png build/long_spectrum_$(CORNER).png
-	@echo "picture build/long_spectrum_$(CORNER).png"
+long-spectrum: netlist layout
+	signoff sim benches/long.toml long_sine --corner $(CORNER) --at clocks=$(CLOCKS) --at bin=$(BIN) --at reltol=$(RELTOL) --out $(LONG)
+	cp $(LONG)/spec/long_sine/$(CORNER)*/spectrum.png build/long_spectrum_$(CORNER)_$(RELTOL).png
+	@echo "picture build/long_spectrum_$(CORNER)_$(RELTOL).png"
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

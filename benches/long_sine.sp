@@ -2,10 +2,11 @@
 
 .include benches/host.sp
 
-* Tight reltol, because the in-band floor sits near -80 dBFS. Sparse, because KLU fails a sine
-* deck's first time point.
-.option reltol=1e-4 interp sparse
-.param clocks=8192 bin=5 settle=64
+* Tight reltol by default, because the in-band floor sits near -80 dBFS, and reltol as a parameter,
+* so the same record can be run at two tolerances. Sparse, because KLU fails a sine deck's first
+* time point.
+.option interp sparse
+.param clocks=8192 bin=5 settle=64 reltol=1e-4
 .param amp_fs=0.5
 .param fin={bin/(clocks*tclk)}
 .param vamp={amp_fs*1.0}
@@ -16,6 +17,7 @@
 .csparam clocks={clocks}
 .csparam settle={settle}
 .csparam bin={bin}
+.csparam reltol={reltol}
 
 * SINE INPUT
 vcmhost cmhost 0 pwl(0 0 {tramp} {vcm})
@@ -28,6 +30,7 @@ rinn inn_host vinn 100
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+option reltol=$&reltol
 save v(clk) v(dout) v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n)
 * interp puts the output on the 12.5 ns grid, so a record of 8,192 clocks stays small
 tran 12.5n $&tstop 0 5n
@@ -46,5 +49,6 @@ echo "n_skip = $&settle" >> params.txt
 echo "n_count = $&clocks" >> params.txt
 echo "fin = $&fin" >> params.txt
 echo "bin = $&bin" >> params.txt
+echo "reltol = $&reltol" >> params.txt
 .endc
 .end
