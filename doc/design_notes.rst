@@ -157,6 +157,19 @@ Whole modulator
 - **KLU failed mod_sine's first time point.** With KLU the sine deck stopped at its first time point
   with a singular matrix (every supply starts at 0 V), while mod_dc ran at every corner and crossing.
   mod_sine keeps ngspice's Sparse solver, so only the ceiling on its time step is raised.
+- **DAC2 pulse delayed by its own resistor.** Rdac2 (939.6 kΩ) was 16 units of res_high_po 1.41 µm
+  wide and 254 µm long, and the PDK's model puts about 68 fF of poly-to-substrate capacitance on each
+  unit, 1.1 pF in all. A line of that kind delays the current at its shorted end by about RC/6, 170 ns
+  here, so nearly half of each DAC2 pulse reached integrator 2 in the next clock's rz half. Fitting the
+  integrator 2 steps of a 288-clock mod_dc at tt and 0.3 FS (commit 31abe50) gave the DAC2 weight in its
+  own half as 0.53 of the design and a tail of 0.72 of the design's weight in the first quarter of the
+  next clock. That is excess delay in the k2 path, the direct path that makes the noise transfer
+  second order, and an ideal loop with first-order lags of 10 ns, 41 ns and 170 ns on DAC1, Rin2 and
+  DAC2 lost about 10 dB of SNDR on an 8,192-clock record. We take it for the cause of the weak noise
+  shaping first seen on the long record at ss_cold, and the long record at tt was run before and after. Rin2 and Rdac2 now use 0.35 µm units of the same
+  resistance (L 50.07 µm and 52.18 µm), with about 7.8 fF a unit, and the same fit on the new netlist
+  (commit 224360a) gives 1.11 of the design weight in the pulse's half and a tail of 0.16. Integrator 1
+  keeps its 1.41 µm units, because Rdac1 is four units (about 10 ns) and its path is integrated twice.
 
 Layout
 ------
