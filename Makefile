@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 CONFIG  := signoff/lahmon.toml
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist layout pictures sim crossings long-spectrum test signoff clean
+.PHONY: all netlist layout pictures sim crossings long-spectrum trim-bench trim-flow test signoff clean
 
 all: netlist
 
@@ -49,6 +49,22 @@ long-spectrum: netlist layout
 	signoff sim benches/long.toml long_sine --corner $(CORNER) --at clocks=$(CLOCKS) --at bin=$(BIN) --at reltol=$(RELTOL) --out $(LONG)
 	cp $(LONG)/spec/long_sine/$(CORNER)*/spectrum.png build/long_spectrum_$(CORNER)_$(RELTOL).png
 	@echo "picture build/long_spectrum_$(CORNER)_$(RELTOL).png"
+
+# TRIM LOGIC
+TRIM_RTL   := rtl/trim_search.sv
+TRIM_BUILD := build/trim
+IVERILOG   := iverilog -g2012 -Wall -Wno-timescale
+
+# The testbench goes first on the command line, so that its timescale reaches the RTL.
+trim-bench:
+	@mkdir -p $(TRIM_BUILD)
+	$(IVERILOG) -o $(TRIM_BUILD)/trim_search_tb.vvp tb/trim_search_tb.sv tb/modulator_model.sv $(TRIM_RTL)
+	$(IVERILOG) -o $(TRIM_BUILD)/trim_reset_tb.vvp tb/trim_reset_tb.sv $(TRIM_RTL)
+	vvp -n $(TRIM_BUILD)/trim_search_tb.vvp
+	vvp -n $(TRIM_BUILD)/trim_reset_tb.vvp
+
+trim-flow:
+	flow/trim_flow.sh
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
