@@ -70,7 +70,8 @@ can be interdigitated, and every MIM unit is at most 30 µm a side.
        23.32 µm, with the drawn fringe 9.22 pF), both sides
      - inp inn dacp dacn sump sumn outp outn vss
    * - int2_rc
-     - Rin2 (8 units of 56.4 kΩ), Rdac2 (16 units of 58.7 kΩ), Ci2 (2 units of 26.16 µm), both sides
+     - Rin2 (8 units of 56.4 kΩ) and Rdac2 (16 units of 58.7 kΩ), both res_high_po 0.35 µm so that
+       their poly capacitance doesn't delay the DAC2 pulse, Ci2 (2 units of 26.16 µm), both sides
      - inp inn dacp dacn sump sumn outp outn vss
    * - dac_sw
      - transmission gates from each DAC node to vrefp and vrefn, and the rz short
