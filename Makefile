@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 CONFIG  := signoff/lahmon.toml
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist layout pictures sim crossings long-spectrum test signoff clean
+.PHONY: all netlist layout pictures sim crossings long-spectrum gm-sweep test signoff clean
 
 all: netlist
 
@@ -49,6 +49,19 @@ long-spectrum: netlist layout
 	signoff sim benches/long.toml long_sine --corner $(CORNER) --at clocks=$(CLOCKS) --at bin=$(BIN) --at reltol=$(RELTOL) --out $(LONG)
 	cp $(LONG)/spec/long_sine/$(CORNER)*/spectrum.png build/long_spectrum_$(CORNER)_$(RELTOL).png
 	@echo "picture build/long_spectrum_$(CORNER)_$(RELTOL).png"
+
+# OTA1's gm against the loop model's SNDR, into doc/gm_sweep.rst and doc/gm_sweep.png. The block
+# figures come from the model bench at GM_CORNER, ss_hot by default for its least gain and bandwidth
+# and its hottest resistors, or from any blocks.json given as GM_BLOCKS.
+GM_CORNER ?= ss_hot
+GM_BLOCKS ?= build/gm_sweep/$(GM_CORNER)/blocks.json
+
+gm-sweep: $(GM_BLOCKS)
+	$(PYTHON) -m lahmon.gm_sweep $(GM_BLOCKS) --doc doc
+
+build/gm_sweep/%/blocks.json: | netlist layout
+	signoff sim $(CONFIG) model --corner $* --out build/gm_sweep/$*/run
+	cp build/gm_sweep/$*/run/spec/model/$(*)*/blocks.json $@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
