@@ -5,20 +5,13 @@ from pathlib import Path
 
 import numpy as np
 
-from lahmon import density, model, wrdata
+from lahmon import density, loop, model, wrdata
 from lahmon.density import MeasureError
 
 PASSIVES = "passives.txt"
 AGREE_COLUMNS = ("time", "clk", "dout", "int1p", "int1n", "int2p", "int2n")
 PASSIVE_NAMES = ("rin1_v", "rin1_a", "rdac1_v", "rdac1_a", "rin2_v", "rin2_a", "rdac2_v", "rdac2_a",
                  "ci1_f", "ci2_f")
-
-# Integrator 1 inverts (its output falls while the input is positive), integrator 2 does not, and
-# the comparator's q is high when int2p is above int2n. The model's states count positive for an
-# input above its feedback, so int1 enters it negated.
-INT1_SIGN = -1.0
-INT2_SIGN = 1.0
-
 
 # PASSIVES
 
@@ -48,30 +41,37 @@ def coefficients(values):
 # TRANSISTORS
 
 def start_state(run):
-    """Integrator states (model's sign, volts) at the first counted edge, and the decisions from there."""
+    """int1 and int2 (V differential) at the first counted edge, and the decisions from there."""
     edges, bits = density.decisions(run)
     time = run.trace["time"]
-    x1 = INT1_SIGN * np.interp(edges[0], time, run.trace["int1p"] - run.trace["int1n"])
-    x2 = INT2_SIGN * np.interp(edges[0], time, run.trace["int2p"] - run.trace["int2n"])
+    x1 = np.interp(edges[0], time, run.trace["int1p"] - run.trace["int1n"])
+    x2 = np.interp(edges[0], time, run.trace["int2p"] - run.trace["int2n"])
     return float(x1), float(x2), bits
 
 
 # MODEL
 
-def model_bits(coefficient_set, vin_fs, x1, x2, first_bit, clocks):
-    """Decisions of the loop with a DC input, started from (x1, x2) with its first decision given."""
-    constant = (lambda t: vin_fs + 0.0 * t, lambda t: vin_fs * t, lambda t: 0.5 * vin_fs * t ** 2)
-    bits, _, _ = model.simulate(clocks, constant, coefficient_set, state=(x1, x2), first_bit=first_bit)
-    return bits
+def blocks(values, clock=model.CLOCK):
+    """The loop model's block figures with the passives at the corner and every other block ideal.
+
+    The ones density over the window depends on the OTAs, the comparator and the DAC switches only
+    through offsets and charge per pulse, which their own rows hold within 0.3 % at every corner.
+    """
+    figures = loop.ideal_blocks(clock, coefficients(values))
+    figures.update(rin1_ohm=values["rin1"], rdac1_ohm=values["rdac1"], ci1_f=values["ci1"],
+                   rin2_ohm=values["rin2"], rdac2_ohm=values["rdac2"], ci2_f=values["ci2"])
+    for dac, resistor in (("dac1", "rdac1"), ("dac2", "rdac2")):
+        charge = 0.5 / (2 * clock) / values[resistor]
+        figures[dac] = {"charge_c": charge, "charge_ideal_c": charge}
+    return figures
 
 
 def measure(folder):
     run = density.load(folder, AGREE_COLUMNS)
     values = passives(folder)
     x1, x2, bits = start_state(run)
-    vin_fs = run.params["vin_fs"]
-    predicted = model_bits(coefficients(values), vin_fs, x1, x2, int(bits[0]), run.count)
-    ones, ones_model = int(bits.sum()), int(predicted.sum())
+    ones = int(bits.sum())
+    ones_model = loop.agree(blocks(values, run.params["fclk"]), run.params["vin_fs"], x1, x2, int(bits[0]), run.count)
     figures = {
         "density_diff_pct": 2.0 * (ones_model - ones) / run.count * 100,
         "ones": ones,
@@ -89,7 +89,7 @@ def main(argv=None):
     try:
         folder = Path(argv[0]) if argv else Path(density.run_folder())
         figures = measure(folder)
-    except (MeasureError, wrdata.WrdataError) as error:
+    except (MeasureError, loop.BlocksError, wrdata.WrdataError) as error:
         sys.exit(f"agree: {error}")
     density.report(figures)
 

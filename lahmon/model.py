@@ -37,13 +37,12 @@ def sine(amplitude, frequency, phase=0.0):
     return value, first, second
 
 
-def simulate(clocks, input_, coefficients=NOMINAL, clock=CLOCK, bits=None, state=(0.0, 0.0), first_bit=None):
+def simulate(clocks, input_, coefficients=NOMINAL, clock=CLOCK, bits=None, state=(0.0, 0.0)):
     """Run the loop for a number of clocks and return (bits, x1, x2), the states taken at each rising edge.
 
     Both integrators are written non-inverting, in FS (1 V differential). The comparator takes the sign
     of x2 at the rising edge, and both DAC pulses fill [T/2, T] at twice the mean weight. Given bits
-    (0 or 1, one a clock), the loop is driven by them in place of the comparator; first_bit sets the
-    first decision alone.
+    (0 or 1, one a clock), the loop is driven by them in place of the comparator.
     """
     _, first, second = input_
     a1, c1, a2 = coefficients.a1, coefficients.c1, coefficients.a2
@@ -66,8 +65,6 @@ def simulate(clocks, input_, coefficients=NOMINAL, clock=CLOCK, bits=None, state
     for n in range(clocks):
         states[n] = x1, x2
         bit = int(x2 > 0) if bits is None else int(bits[n])
-        if n == 0 and first_bit is not None:
-            bit = int(first_bit)
         decided[n] = bit
         feedback = 2.0 * bit - 1.0
 
