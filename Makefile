@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 CONFIG  := signoff/lahmon.toml
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist layout pictures sim crossings long-spectrum gm-sweep trim-bench trim-flow test signoff clean
+.PHONY: all netlist layout pictures sim crossings long-spectrum gm-sweep model-curves trim-bench trim-flow test signoff clean
 
 all: netlist
 
@@ -74,6 +74,10 @@ GM_BLOCKS ?= build/gm_sweep/$(GM_CORNER)/blocks.json
 
 gm-sweep: $(GM_BLOCKS)
 	$(PYTHON) -m lahmon.gm_sweep $(GM_BLOCKS) --doc doc
+
+# The datasheet's model curves, from the same block figures.
+model-curves: $(GM_BLOCKS)
+	$(PYTHON) -m lahmon.curves $(GM_BLOCKS) --doc doc
 
 build/gm_sweep/%/blocks.json: | netlist layout
 	signoff sim $(CONFIG) model --corner $* --out build/gm_sweep/$*/run

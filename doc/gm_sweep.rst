@@ -2,8 +2,7 @@ OTA1 gm sweep
 =============
 
 This page is written by ``make gm-sweep`` (lahmon/gm_sweep.py) from the block figures in
-``tests/cases/blocks_tt.json`` (corner tt), with the loop model's record of 65,536 clocks.
-The file says of itself: typed in for the tests and the first gm sweep, not simulated.
+``build/gm_sweep/ss_hot/blocks.json`` (corner ss_hot), with the loop model's record of 65,536 clocks.
 Only OTA1's pair gm is swept. At a fixed Cc it sets the unity-gain frequency and the DC gain, the
 white noise density goes as 1/gm and the flicker density stays. The trim step is ΔI/gm, scaled
 from 0.5 mV at the corner's own gm. Every other figure is held at the corner.
@@ -22,80 +21,80 @@ overstates the SNDR.
      - OTA1 noise in band (V²)
      - OTA1 input peak (mV)
      - SNDR (dB)
-   * - 1.7
-     - 0.15
-     - 30.0
-     - 250.0
+   * - 1.6
+     - 0.13
+     - 31.6
+     - 182.7
      - 50
-     - 4.63e-09
-     - 1.5e+02
-     - 73.0
-   * - 3.4
-     - 0.30
-     - 36.0
-     - 176.8
-     - 25
-     - 2.45e-09
-     - 1.3e+02
-     - 75.3
-   * - 5.1
-     - 0.45
-     - 39.5
-     - 144.3
-     - 16.7
-     - 1.72e-09
+     - 2.35e-09
      - 1.2e+02
-     - 76.7
-   * - 8.6
-     - 0.75
-     - 44.0
-     - 111.8
+     - 74.5
+   * - 3.1
+     - 0.26
+     - 37.6
+     - 129.2
+     - 25
+     - 1.18e-09
+     - 1e+02
+     - 76.5
+   * - 4.7
+     - 0.38
+     - 41.2
+     - 105.5
+     - 16.7
+     - 7.95e-10
+     - 92
+     - 77.6
+   * - 7.8
+     - 0.64
+     - 45.6
+     - 81.7
      - 10
-     - 1.13e-09
-     - 94
-     - 77.9
-   * - 17.1
-     - 1.50
-     - 50.0
-     - 79.1
+     - 4.84e-10
+     - 75
+     - 78.8
+   * - 15.7
+     - 1.28
+     - 51.6
+     - 57.8
      - 5
-     - 6.97e-10
-     - 58
-     - 78.6
-   * - 34.3
-     - 3.00
-     - 56.0
-     - 55.9
+     - 2.50e-10
+     - 50
+     - 79.5
+   * - 31.4
+     - 2.56
+     - 57.6
+     - 40.9
      - 2.5
-     - 4.79e-10
-     - 32
-     - 79.3
-   * - 85.8
-     - 7.50
-     - 64.0
-     - 35.4
+     - 1.34e-10
+     - 29
+     - 80.0
+   * - 78.5
+     - 6.41
+     - 65.6
+     - 25.8
      - 1
-     - 3.47e-10
-     - 14
-     - 79.5
-   * - 171.5
-     - 15.00
-     - 70.0
-     - 25.0
+     - 6.35e-11
+     - 12
+     - 80.1
+   * - 156.9
+     - 12.82
+     - 71.6
+     - 18.3
      - 0.5
-     - 3.04e-10
-     - 7.1
-     - 79.5
-   * - 240.1
-     - 21.00
-     - 72.9
-     - 21.1
-     - 0.357
-     - 2.91e-10
-     - 5.2
+     - 4.01e-11
+     - 6.3
      - 79.9
+   * - 219.7
+     - 17.95
+     - 74.5
+     - 15.4
+     - 0.357
+     - 3.35e-11
+     - 4.6
+     - 80.1
 
-The least gm that keeps 77 dB at this corner is 5.9 µS.
+The least gm that keeps 77 dB at this corner is 3.8 µS.
 
 .. image:: gm_sweep.png
    :width: 60 %
