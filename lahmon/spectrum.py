@@ -96,7 +96,8 @@ def load(folder):
     run = density.load(folder, SPECTRUM_COLUMNS, SPECTRUM_PARAMS)
     params = run.params
     expected = params["bin"] * params["fclk"] / run.count
-    if abs(params["fin"] - expected) > 1e-6 * expected:
+    # ngspice's echo prints fin to five significant figures (1220.7 for 1220.703125)
+    if abs(params["fin"] - expected) > 1e-4 * expected:
         raise MeasureError(f"fin = {params['fin']:g} Hz is not bin {params['bin']:g} of {run.count} clocks "
                            f"({expected:g} Hz)")
     _, bits = density.decisions(run)

@@ -122,6 +122,10 @@ def damaged(bench, target, damage):
         trace.write_text(text.replace("e-0", "e-O", 1))
     elif damage == "no_bin":
         params.write_text("".join(line for line in params.read_text().splitlines(True) if not line.startswith("bin")))
+    elif damage == "five_figures":
+        lines = [line if not line.startswith("fin") else f"fin = {float(f'{BIN * FCLK / CLOCKS:.5g}')!r}\n"
+                 for line in params.read_text().splitlines(True)]
+        params.write_text("".join(lines))
     elif damage == "not_coherent":
         lines = [line if not line.startswith("fin") else f"fin = {BIN * FCLK / CLOCKS * 1.01!r}\n"
                  for line in params.read_text().splitlines(True)]
@@ -138,6 +142,13 @@ def test_bench_folder(bench):
     assert figures["sndr_db"] == pytest.approx(direct["sndr_db"], abs=1e-4)
     assert figures["signal_dbfs"] == pytest.approx(-6.0, abs=0.3)
     assert (folder / spectrum.PICTURE).read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_bench_folder_fin_as_ngspice_prints_it(bench, tmp_path):
+    folder, bits = bench
+    direct, _ = spectrum.analyse(2.0 * bits[SETTLE:] - 1.0, BIN, FCLK)
+    figures = spectrum.measure(damaged(bench, tmp_path, "five_figures"))
+    assert figures["sndr_db"] == pytest.approx(direct["sndr_db"], abs=1e-9)
 
 
 def test_bench_folder_not_coherent(bench, tmp_path):
