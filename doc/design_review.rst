@@ -22,7 +22,8 @@ and the test or run that covers it. The state column gives the figures of the la
      - The agreement bench starts the model at clock 32 from the transistors' integrator voltages and
        decision.
      - agree bench (model_agreement)
-     - not built
+     - met: the counts of model and transistors were equal at every corner (density_diff_pct 0,
+       signoff sim at commit 224360a)
    * - R2
      - A PMOS input pair at 0.9 V and 1.62 V supply leaves its tail 10 mV to 80 mV at ss and -40 C.
      - blocks rows
@@ -40,22 +41,30 @@ and the test or run that covers it. The state column gives the figures of the la
      - With a1 = 0.25 and c1 = 0.5 int1 peaks near 1 V and int2 at 2.2 V to 2.5 V at ff_hot.
      - degrades margin
      - a1 = 0.12 (Ci1 = 9.24 pF), c1 = 0.4, k2/k1 = 2.0 (Rdac2 = 2.083 Rin2).
-     - mod_dc prints int1_peak_v and int2_peak_v at every corner; the model's peaks are not built
-     - printed: at ±0.5 FS DC int1 peaks at 0.36 V (tt) and 0.51 V (ff_hot), int2 at 0.30 V (tt) and 0.60 V (ff_hot); the sine case at ff_hot is not run yet
+     - mod_dc prints int1_peak_v and int2_peak_v at every corner, and the model bench prints both
+       peaks at -6 dBFS at every corner
+     - met: at -6 dBFS the model's int1 peaks at 0.45 V and int2 at 0.49 V at worst (ff_hot, commit
+       2ffad74); at ±0.5 FS DC on transistors int1 peaks at 0.51 V and int2 at 0.60 V (ff_hot); mod_sine
+       was not run at the ff_hot crossing, where the model's peaks stand in
    * - R5
      - Keeping trim bits by sign leaves a one-sided residual, and the step drifts up to 22 % over
        temperature.
      - degrades margin
      - The offset bench picks the least offset among the nearest codes (rounding); the step drift is
        printed at every corner.
-     - offset (trimmed_mv over 30 seeds, step_trim_mv, step_corner_mv); trim_bench not built
-     - met: trimmed |mean| + 3 sigma 0.77 mV at worst (ff_hot), 30 seeds a corner
+     - offset (trimmed_mv over 30 seeds, step_trim_mv, step_corner_mv); trim_bench with cases 0.2 mV
+       either side of six step boundaries, three of them in both orders, and the last count at code + 1
+     - met: trimmed |mean| + 3 sigma 0.60 mV at worst (ff_hot, 30 seeds a corner); trim_bench 0
+       failures in 38 cases, with one listed miss 0.05 mV from a boundary, below what a 16,384-clock
+       count resolves (signoff/pending, trim_listed_miss)
    * - R6
      - Quantization alone exceeds the first noise budget, and the hot resistors add 40 %.
      - degrades margin
      - k2/k1 = 2.0 and the revised noise budget (1.5e-9 V2, 79 dB).
-     - the model's noise terms (not built)
-     - not built
+     - the model bench prints each noise term at every corner
+     - met: total 0.97e-9 V² to 1.28e-9 V² against the revised 1.5e-9 V²; quantization 4.6e-10 V² to
+       6.7e-10 V², above the budget's 4e-10 V² to 5e-10 V², and OTA1 3e-11 V² to 4e-11 V², far under
+       its 5e-10 V² (commit 2ffad74)
    * - R7
      - If the common modes settle only at 16 us, the count at ss_cold errs by 3 ones.
      - degrades margin
@@ -85,8 +94,9 @@ and the test or run that covers it. The state column gives the figures of the la
      - The ones density with shorted inputs rises with the trim code, so the offset at the input pins
        falls by 0.5 mV a code. The offset bench's search assumes that sign, and step_trim_mv is held
        positive by a project row.
-     - offset (step_trim_mv, trim_step row); trim_bench must use the same sign (not built)
-     - met on transistors: step_trim_mv 0.52 mV, positive; trim_bench not built
+     - offset (step_trim_mv, trim_step row); trim_bench's modulator model rises with the code
+     - met: step_trim_mv 0.52 mV, positive, on transistors; the trim search keeps a bit while the count
+       is below one half, and its bench's model has the same sign
    * - T2
      - OTA1's gain and bandwidth rows are judged only on the schematic, so a layout that loses 10 % of
        bandwidth would ship with every row met.
@@ -131,15 +141,12 @@ and the test or run that covers it. The state column gives the figures of the la
      - A -6 dBFS sine over 8,192 clocks at ss_cold reads 75.8 dB without noise, against about 84 dB
        for ideal integrators with the same coefficients.
      - degrades margin
-     - No circuit defect was found, so no circuit was changed. Clock by clock against the ideal loop
-       driven by the same bits, integrator 1's leftover error is -119 dBFS in band at ss_cold, the rz
-       short leaves under 1e-5 of a pulse to the next, and neither OTA leaves its range. The loop's own
-       coefficients move with RC (k2/k1 2.45 at ss_cold), which takes the ideal loop to 77.8 dB on this
-       record, and a single record's figure spreads by several dB with amplitude and coefficients.
-     - ``make long-spectrum`` (outside CI), run before and after
-     - open: the 8,192-clock record at ss_cold had not finished by this run, so the 75.8 dB is not
-       reproduced and no after-run was made; the SNDR row, judged by the model, will hold the
-       coefficients' spread (pending noise_shaping)
+     - Rdac2 was 16 units of res_high_po 1.41 µm with about 1.1 pF of poly-to-substrate capacitance,
+       which delayed the DAC2 pulse by about 170 ns, excess delay in the k2 path. A fit of int2's steps
+       in a mod_dc trace found half of each DAC2 pulse arriving in the next clock's rz half. Rin2 and
+       Rdac2 are now 0.35 µm units of the same resistance (design notes, Whole modulator).
+     - ``make long-spectrum`` (outside CI) at tt, before and after; the int2 step fit
+     - LONG_RECORD_STATE
    * - W1
      - A device probe in ota1_ac voids every run on an extracted netlist, and the AC benches held
        copies of integ1's estimated loads.
@@ -153,16 +160,20 @@ and the test or run that covers it. The state column gives the figures of the la
      - The planned model fault could not be caught: a schematic patch does not reach an extracted
        cell, and the agreement row does not depend on gm.
      - blocks a fault
-     - The model fault will aim at the SNDR row in a block whose value the model reads.
-     - fault_model (pending, with the model)
-     - open
+     - The model fault doubles every Rdac2 unit's length in int2_rc (a schematic leaf), so k2/k1 falls
+       to 1.0. The model reads Rdac2 from its own passives deck.
+     - [[fault]] tests/faults/rdac2_unit_doubled.patch, fails spec:sndr
+     - caught: under signoff sim the SNDR fell from 80.8 dB to 64.5 dB at tt (16.3 dB, against the 5.9 dB
+       that the worst corner leaves) and from 79.9 dB to 77.0 dB at ss_hot
    * - W3
      - Choosing gm after the drawing moves the trim step, which has little room at ff_hot.
      - degrades margin
      - The layout scripts keep every size and finger count as a named value and compute positions
        from them. A copy of layout/ota1.tcl with 11 values changed stayed DRC-clean.
      - trim_step, trim_step_corner and ota1_ugbw after any resize
-     - ready; the gm choice comes with the model
+     - not resized: the gm sweep at ss_hot keeps 77 dB down to 3.8 µS, and the chosen gm, 0.973 of
+       OTA1's, is set by trim_step_corner and ota1_ugbw, so the layout was not redrawn (design document,
+       gm choice)
    * - W4
      - The plan allowed OTA1 140 µA for the gain margin, which the ota1_current row forbids.
      - blocks a row

@@ -8,6 +8,9 @@ from pathlib import Path
 LIMITS = ("signoff/lahmon.limits.toml", "signoff/integ1.limits.toml")
 VALUES = ("build/signoff/lahmon/spec/values.csv", "build/signoff/integ1/spec/values.csv")
 OUTPUT = Path("doc/datasheet_results.rst")
+OFFSET_RUNS = "build/signoff/lahmon"
+OFFSET_PICTURE = Path("doc/offset_trim.png")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 TYPICAL = "tt"
 COLUMNS = ("row", "where", "value", "unit", "netlist")
 
@@ -120,6 +123,54 @@ def render(lines, run):
     return "\n".join(text) + "\n"
 
 
+# OFFSET BEFORE AND AFTER TRIM
+
+def read_offsets(root):
+    """{corner: [(untrimmed_mv, trimmed_mv), ...]} from every mismatch sample of the offset bench."""
+    samples = {}
+    for log in sorted(Path(root).glob("**/offset/*_sample_*/command.log")):
+        corner = log.parent.name.split("_sample_")[0]
+        figures = {}
+        for line in log.read_text().splitlines():
+            name, sep, value = line.partition(" = ")
+            if sep and name in ("trimmed_mv", "untrimmed_mv"):
+                try:
+                    figures[name] = float(value)
+                except ValueError:
+                    raise DatasheetError(f"{log}: {line!r} is not a number") from None
+        if set(figures) != {"trimmed_mv", "untrimmed_mv"}:
+            raise DatasheetError(f"{log}: no trimmed_mv or untrimmed_mv")
+        samples.setdefault(corner, []).append((figures["untrimmed_mv"], figures["trimmed_mv"]))
+    if not samples:
+        raise DatasheetError(f"no offset samples under {root}")
+    return samples
+
+
+def plot_offsets(samples, run, path):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    corners = [corner for corner in CORNERS if corner in samples] + sorted(set(samples) - set(CORNERS))
+    figure, axis = plt.subplots(figsize=(6, 3.5), dpi=100)
+    for index, corner in enumerate(corners):
+        before, after = zip(*samples[corner])
+        axis.plot([index - 0.15] * len(before), before, "o", color="tab:gray", markersize=3,
+                  label="before trim" if index == 0 else None)
+        axis.plot([index + 0.15] * len(after), after, "o", color="tab:blue", markersize=3,
+                  label="after trim" if index == 0 else None)
+    axis.axhspan(-1.5, 1.5, color="tab:green", alpha=0.1)
+    axis.set_xticks(range(len(corners)), corners)
+    axis.set_ylabel("offset at the inputs (mV)")
+    axis.grid(True, axis="y", linewidth=0.3)
+    axis.legend(fontsize=8)
+    axis.set_title(f"offset bench, {len(samples[corners[0]])} samples a corner, {run}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
@@ -128,9 +179,10 @@ def main(argv=None):
         limits = read_limits(LIMITS)
         values = [row for path in VALUES for row in read_values(path)]
         OUTPUT.write_text(render(summarise(limits, values), argv[0]))
+        plot_offsets(read_offsets(OFFSET_RUNS), argv[0], OFFSET_PICTURE)
     except DatasheetError as error:
         sys.exit(f"datasheet: {error}")
-    print(f"wrote {OUTPUT}")
+    print(f"wrote {OUTPUT} and {OFFSET_PICTURE}")
 
 
 if __name__ == "__main__":

@@ -81,3 +81,39 @@ def test_render_names_the_run(limits):
     text = datasheet.render(datasheet.summarise(limits, []), "CI on commit abc1234")
     assert "CI on commit abc1234" in text.splitlines()[0]
     assert text.count("   * - ") == 4
+
+
+# OFFSET SAMPLES
+
+def write_sample(root, corner, index, text):
+    folder = root / "spec" / "offset" / f"{corner}_sample_{index}"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+
+
+def test_offsets_by_corner(tmp_path):
+    write_sample(tmp_path, "tt", 1, "trimmed_mv = 0.25\nuntrimmed_mv = -2.5\ncode = 21\n")
+    write_sample(tmp_path, "ss_hot", 2, "untrimmed_mv = 1.0\ntrimmed_mv = -0.1\n")
+    write_sample(tmp_path, "tt", 3, "trimmed_mv = -0.125\nuntrimmed_mv = 3.0\n")
+    samples = datasheet.read_offsets(tmp_path)
+    assert sorted(samples["tt"]) == [(-2.5, 0.25), (3.0, -0.125)]
+    assert samples["ss_hot"] == [(1.0, -0.1)]
+    datasheet.plot_offsets(samples, "test", tmp_path / "offset.png")
+    assert (tmp_path / "offset.png").read_bytes()[:4] == b"\x89PNG"
+
+
+def test_offsets_missing_figure(tmp_path):
+    write_sample(tmp_path, "tt", 1, "trimmed_mv = 0.25\n")
+    with pytest.raises(DatasheetError, match="untrimmed_mv"):
+        datasheet.read_offsets(tmp_path)
+
+
+def test_offsets_garbled(tmp_path):
+    write_sample(tmp_path, "tt", 1, "trimmed_mv = abc\nuntrimmed_mv = 1\n")
+    with pytest.raises(DatasheetError, match="not a number"):
+        datasheet.read_offsets(tmp_path)
+
+
+def test_offsets_none(tmp_path):
+    with pytest.raises(DatasheetError, match="no offset samples"):
+        datasheet.read_offsets(tmp_path)

@@ -1,0 +1,145 @@
+Lahmon datasheet
+================
+
+Lahmon is a second-order continuous-time delta-sigma modulator for the diagnostics monitor of an
+optical transceiver. It converts a ±1 V differential input around 0.9 V into a 1-bit stream at 2 MHz,
+for 74 dB SNDR in a 7.8125 kHz band (OSR 128). Two active-RC integrators, a StrongARM comparator and
+two return-to-zero resistive DACs make the loop, and a 5-bit trim on the first OTA cancels the input
+offset. The trim code is found in production by the trim logic from the ones density with shorted
+inputs, and is then held on the trim pins by the host. Lahmon is built in SKY130 with 1.8 V devices only.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 V to 1.98 V
+   * - vinp, vinn
+     - analog input
+     - ±1 V differential full scale around 0.9 V, 451 kΩ to each summing node
+   * - vrefp, vrefn
+     - analog input
+     - DAC references, 1.4 V and 0.4 V, from low-impedance host buffers
+   * - ibias
+     - analog input
+     - 5 µA sourced into the pin
+   * - clk
+     - digital input
+     - 2 MHz, 50 % duty
+   * - trim4 … trim0
+     - digital input
+     - offset trim code, offset binary, code 16 gives no correction and the density rises with the
+       code
+   * - dout
+     - digital output
+     - bitstream, valid from 20 ns after each rising clk edge until the next
+
+The trim logic (rtl/trim_search.sv) is delivered as RTL for the host's digital block. Its ports are
+clk, rst_n, start, dout, trim[4:0], busy and done, as the design document gives.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply vdd
+     - 1.62
+     - 1.80
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - °C
+   * - Clock frequency
+     -
+     - 2.0
+     -
+     - MHz
+   * - Clock duty
+     - 49.75
+     - 50
+     - 50.25
+     - %
+   * - Bias current into ibias
+     - 4
+     - 5
+     - 6
+     - µA
+   * - vrefp, vrefn
+     -
+     - 1.4, 0.4
+     -
+     - V
+   * - Input common mode
+     -
+     - 0.9
+     -
+     - V
+
+Full scale is 1 V × 2 (1 − D) for a clock duty D, because each DAC pulse fills the clock's low half.
+A duty error of 0.25 % therefore moves the gain by 0.5 %. At 48 % and 52 % duty the ones-density error
+at ±0.5 FS reached 1.6 %FS and 3.1 %FS on transistors, against 0.8 %FS at 50 % (``make crossings``,
+commit 16193b9). The bias range is the one that ``make crossings`` ran: at 4 µA OTA1's unity gain falls
+to 12.7 MHz at tt, and at 6 µA the OTA currents rise to 139 µA and 57 µA, above their typical budgets,
+with every other block row met at both.
+
+Results
+-------
+
+The table gives each row of the specification and of the project over the four corners (tt; ss at
+1.62 V and -40 °C and 85 °C with high RC; ff at 1.98 V and 85 °C with low RC). Min and max are taken over
+the corners and their DC inputs, typ at tt. The last column says where each figure comes from: the
+loop model, fed by block simulations at the same corner, or the transistors. In every transistor run
+ota1 and int1_rc are the extracted layout, and ota2, int2_rc, dac_sw, comp, rzlogic and bias are
+schematics with estimated wire loads, which signoff words as "schematic". The offset rows give
+|mean| + 3σ of 30 mismatch samples as the bounds mean - 3σ and mean + 3σ. The logic rows come from
+Icarus and the OpenROAD flow, not from a corner. The noise figures inside the model are estimates from
+.noise, because ngspice's devices are silent in transient.
+
+.. include:: datasheet_results.rst
+
+Curves
+------
+
+The model curves were made by ``make model-curves`` and ``make gm-sweep`` with the ss_hot block
+figures of the model bench (commit 556eb2c). SNDR peaks at 81.7 dB at -4 dBFS and is 80.8 dB at
+-6 dBFS. It falls to 75.5 dB at -1 dBFS, where the loop starts to overload.
+
+.. image:: model_sndr_amplitude.png
+   :width: 48 %
+
+.. image:: model_spectrum.png
+   :width: 48 %
+
+SNDR at -6 dBFS against OTA1's pair gm, other figures held (design document, gm choice):
+
+.. image:: gm_sweep.png
+   :width: 48 %
+
+Offset at the inputs before and after trim, each mismatch sample at each corner, with the code chosen
+at 27 °C and 1.8 V (drawn by lahmon/datasheet.py from the sign-off run that the results table names):
+
+.. image:: offset_trim.png
+   :width: 48 %
+
+The drawn first integrator, ota1 and int1_rc:
+
+.. image:: ota1_layout.png
+   :width: 45 %
+
+.. image:: int1_rc_layout.png
+   :width: 45 %
