@@ -85,10 +85,23 @@ build/gm_sweep/%/blocks.json: | netlist layout
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The unit tests and every configuration run side by side, because the sign-off runs leave cores
+# idle in their serial parts (DRC, LVS, extraction). Each log is printed whole when all have ended.
+LOGS := build/logs
+
 test: netlist layout
-	$(PYTHON) -m pytest -q tests
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
-	@echo "--- signoff/pending"; cat signoff/pending
+	@rm -rf $(LOGS) && mkdir -p $(LOGS)
+	@{ $(PYTHON) -m pytest -q tests >$(LOGS)/pytest.log 2>&1; echo $$? >$(LOGS)/pytest.rc; } & \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  { signoff run $$config >$(LOGS)/$$name.log 2>&1; echo $$? >$(LOGS)/$$name.rc; } & \
+	done; wait; \
+	status=0; for name in pytest $(notdir $(CONFIGS:.toml=)); do \
+	  echo "--- $$name"; cat $(LOGS)/$$name.log; \
+	  code=$$(cat $(LOGS)/$$name.rc 2>/dev/null || echo missing); echo "--- $$name exit $$code"; \
+	  [ "$$code" = 0 ] || status=1; \
+	done; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build
