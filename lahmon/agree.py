@@ -62,7 +62,7 @@ def blocks(values, clock=model.CLOCK):
                    rin2_ohm=values["rin2"], rdac2_ohm=values["rdac2"], ci2_f=values["ci2"])
     for dac, resistor in (("dac1", "rdac1"), ("dac2", "rdac2")):
         charge = 0.5 / (2 * clock) / values[resistor]
-        figures[dac] = {"charge_c": charge, "charge_ideal_c": charge}
+        figures[dac] = {"charge_c": charge, "charge_ideal_c": charge, "delay_s": 0.0}
     return figures
 
 

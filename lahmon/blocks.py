@@ -507,6 +507,36 @@ def dac_charge(charges, bits):
     return float(np.mean(np.abs(kept)))
 
 
+def dac_delay(time_axis, current, windows, bits, lead):
+    """Mean delay of each kept pulse's charge centroid behind the ideal pulse's, in s.
+
+    Each window opens `lead` before its pulse's ideal start and holds the pulse and its tail into the
+    rz half. Only windows after a pulse of the same sign are used, as for the charge. A first-order
+    lag of time constant tau moves the centroid by exactly tau.
+    """
+    time_axis = np.asarray(time_axis, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if len(windows) != len(bits) - 1 or not windows:
+        raise BlockError("delay: one bit per window and the bit before them needed")
+    delays = []
+    for (start, end), bit, before in zip(windows, bits[1:], bits[:-1]):
+        if bit != before:
+            continue
+        if start < time_axis[0] or end > time_axis[-1]:
+            raise BlockError(f"delay: window {start:.4g} s to {end:.4g} s lies outside the record")
+        inside = (time_axis > start) & (time_axis < end)
+        t = np.concatenate(([start], time_axis[inside], [end]))
+        i = np.interp(t, time_axis, current)
+        charge = np.sum((i[1:] + i[:-1]) / 2 * np.diff(t))
+        moment = np.sum((i[1:] * t[1:] + i[:-1] * t[:-1]) / 2 * np.diff(t))
+        if charge == 0 or (charge > 0) != (bit == 1):
+            raise BlockError(f"delay: charge {charge:.4g} C after a {bit}, wrong sign")
+        delays.append(moment / charge - (start + lead + PERIOD / 4))
+    if not delays:
+        raise BlockError("delay: no pulse follows one of the same sign")
+    return float(np.mean(delays))
+
+
 # DECKS
 
 INCLUDES = """.include {header}
@@ -992,9 +1022,12 @@ def measure_dac(setting, rdac, timings):
     ideal = (setting["vrefp"] - setting["vrefn"]) / 2 * (PERIOD / 2)
     figures = {}
     for number in (1, 2):
-        charges = pulse_charges(time_axis, column(table, f"dac{number}", "dac"), windows)
+        current = column(table, f"dac{number}", "dac")
+        charges = pulse_charges(time_axis, current, windows)
         figures[f"dac{number}"] = {"charge_c": dac_charge(charges, list(DAC_BITS[:-1])),
-                                   "charge_ideal_c": ideal / rdac[number]}
+                                   "charge_ideal_c": ideal / rdac[number],
+                                   "delay_s": dac_delay(time_axis, current, windows, list(DAC_BITS[:-1]),
+                                                        WINDOW_LEAD)}
     return figures
 
 

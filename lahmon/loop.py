@@ -40,7 +40,7 @@ OTA1 = ("gain_db", "ugbw_hz", "gm_s", "cc_f", "gm_out_s", "g3_a_per_v3", "iout_m
         "noise_white_v2_hz", "noise_1k_v2_hz")
 OTA2 = ("gain_db", "ugbw_hz", "cc_f", "gm_out_s", "g3_a_per_v3", "iout_max_a", "rout_ohm", "offset_v")
 COMPARATOR = ("offset_v", "hysteresis_v")
-DAC = ("charge_c", "charge_ideal_c")
+DAC = ("charge_c", "charge_ideal_c", "delay_s")
 POSITIVE = {"clock_hz", "rin1_ohm", "rdac1_ohm", "ci1_f", "rin2_ohm", "rdac2_ohm", "ci2_f", "ugbw_hz", "gm_s",
             "cc_f", "gm_out_s", "iout_max_a", "rout_ohm", "charge_c", "charge_ideal_c"}
 NOT_NEGATIVE = {"resistor_noise_v2_hz", "noise_white_v2_hz", "noise_1k_v2_hz", "hysteresis_v"}
@@ -172,6 +172,8 @@ class Loop:
     weight2: float
     comp_offset: float
     hysteresis: float
+    lag1: float  # s, DAC1's pulse behind its ideal, as a first-order lag
+    lag2: float
     resistor_noise: float  # V^2/Hz at the input
     ota1_white: float  # V^2/Hz at OTA1's input
     ota1_flicker: float  # V^2, density times frequency, at OTA1's input
@@ -187,6 +189,7 @@ class Loop:
             weight1=figures["dac1"]["charge_c"] / figures["dac1"]["charge_ideal_c"],
             weight2=figures["dac2"]["charge_c"] / figures["dac2"]["charge_ideal_c"],
             comp_offset=figures["comp"]["offset_v"], hysteresis=figures["comp"]["hysteresis_v"],
+            lag1=max(figures["dac1"]["delay_s"], SHORTEST_LAG), lag2=max(figures["dac2"]["delay_s"], SHORTEST_LAG),
             resistor_noise=figures["resistor_noise_v2_hz"], ota1_white=ota1["noise_white_v2_hz"],
             ota1_flicker=(ota1["noise_1k_v2_hz"] - ota1["noise_white_v2_hz"]) * 1e3)
 
@@ -205,28 +208,32 @@ class Loop:
 
 
 # BLOCK EQUATIONS
-# State x = (vc1, vo1, vc2, vo2): the voltage across each Ci and each OTA's output, so each summing
-# node sits at e = vo - vc. Everything is differential with currents i(p) - i(n), so every per-side
-# resistor and capacitor enters at its own value. Input w holds the sources below, one a row.
+# State x = (vc1, vo1, vc2, vo2, d1, d2): the voltage across each Ci and each OTA's output, so each
+# summing node sits at e = vo - vc, and each DAC's voltage behind its resistor. The DAC resistors'
+# own capacitance along their length delays the pulse current, which is held as a first-order lag
+# of the delay that the block bench measures. Everything is differential with currents i(p) - i(n),
+# so every per-side resistor and capacitor enters at its own value. Input w holds the sources below,
+# one a row.
 
-STATES = 4
+STATES = 6
+SHORTEST_LAG = 1e-13  # s, for a DAC with no measurable delay
 INPUTS = 8
 VIN, RESISTORS, DAC1, DAC2, SOURCE1, SOURCE2, EXTRA1, EXTRA2 = range(INPUTS)
 
 
 def integrator1(loop, x, w):
     """Current into Ci1, OTA1's input and the current that OTA1 supplies to rout1 and its loads."""
-    vc1, vo1, vc2, vo2 = x
+    vc1, vo1, vc2, vo2, d1, d2 = x
     e1, e2 = vo1 - vc1, vo2 - vc2
-    into = (w[VIN] + w[RESISTORS] - e1) / loop.rin1 + (w[DAC1] - e1) / loop.rdac1
+    into = (w[VIN] + w[RESISTORS] - e1) / loop.rin1 + (d1 - e1) / loop.rdac1
     supplied = vo1 / loop.ota1.rout + (vo1 - e2) / loop.rin2 - into
     return into, -e1 - w[SOURCE1], supplied
 
 
 def integrator2(loop, x, w):
-    vc1, vo1, vc2, vo2 = x
+    vc1, vo1, vc2, vo2, d1, d2 = x
     e2 = vo2 - vc2
-    into = (vo1 - e2) / loop.rin2 + (w[DAC2] - e2) / loop.rdac2
+    into = (vo1 - e2) / loop.rin2 + (d2 - e2) / loop.rdac2
     supplied = vo2 / loop.ota2.rout - into
     return into, -e2 - w[SOURCE2], supplied
 
@@ -235,7 +242,8 @@ def derivative(loop, x, w):
     into1, v1, supplied1 = integrator1(loop, x, w)
     into2, v2, supplied2 = integrator2(loop, x, w)
     return np.array([-into1 / loop.ci1, loop.ota1.rate(v1, supplied1) + w[EXTRA1],
-                     -into2 / loop.ci2, loop.ota2.rate(v2, supplied2) + w[EXTRA2]])
+                     -into2 / loop.ci2, loop.ota2.rate(v2, supplied2) + w[EXTRA2],
+                     (w[DAC1] - x[4]) / loop.lag1, (w[DAC2] - x[5]) / loop.lag2])
 
 
 def ports(loop, x, w):
@@ -430,8 +438,8 @@ def ideal_blocks(clock=model.CLOCK, coefficients=model.NOMINAL):
             "vcm": 0.9, "rin1_ohm": rin1, "rdac1_ohm": rin1 / 2, "ci1_f": ci1, "rin2_ohm": rin2, "rdac2_ohm": rdac2,
             "ci2_f": ci2, "resistor_noise_v2_hz": 0.0, "ota1": dict(ota), "ota2": dict(ota),
             "comp": {"offset_v": 0.0, "hysteresis_v": 0.0},
-            "dac1": {"charge_c": charge1, "charge_ideal_c": charge1},
-            "dac2": {"charge_c": charge2, "charge_ideal_c": charge2}}
+            "dac1": {"charge_c": charge1, "charge_ideal_c": charge1, "delay_s": 0.0},
+            "dac2": {"charge_c": charge2, "charge_ideal_c": charge2, "delay_s": 0.0}}
 
 
 def _powers(bits, signal_bin, rate):

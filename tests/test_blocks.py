@@ -351,6 +351,44 @@ def test_dac_charge_refuses(charges, bits):
         blocks.dac_charge(charges, bits)
 
 
+def lagged_pulses(bits, tau, lead=20e-9, step=0.5e-9):
+    """Current of RZ pulses in [T/2, T] after each rising edge at t = k T, through a first-order lag."""
+    period = blocks.PERIOD
+    time_axis = np.arange(0, (len(bits) + 1) * period, step)
+    ideal = np.zeros_like(time_axis)
+    for k, bit in enumerate(bits):
+        on = (time_axis >= k * period + period / 2) & (time_axis < (k + 1) * period)
+        ideal[on] = 1e-6 if bit else -1e-6
+    current = np.zeros_like(ideal)
+    for n in range(1, len(ideal)):
+        current[n] = current[n - 1] + (ideal[n - 1] - current[n - 1]) * (1 - np.exp(-step / tau)) if tau else ideal[n]
+    windows = [(k * period + period / 2 - lead, (k + 1) * period + period / 2 - lead) for k in range(1, len(bits) - 1)]
+    return time_axis, current, windows
+
+
+@pytest.mark.parametrize("tau", [0.0, 20e-9, 40e-9])
+def test_dac_delay_of_a_lag(tau):
+    bits = [1, 1, 0, 0, 1, 1, 0, 0]
+    time_axis, current, windows = lagged_pulses(bits, tau)
+    delay = blocks.dac_delay(time_axis, current, windows, bits[:-1], 20e-9)
+    assert delay == pytest.approx(tau, abs=1e-9)
+
+
+def test_dac_delay_either_sign():
+    bits = [0, 0, 1, 1, 0, 0, 1, 1]
+    time_axis, current, windows = lagged_pulses(bits, 30e-9)
+    assert blocks.dac_delay(time_axis, current, windows, bits[:-1], 20e-9) == pytest.approx(30e-9, abs=1e-9)
+
+
+def test_dac_delay_refuses():
+    bits = [1, 1, 0, 0, 1, 1, 0, 0]
+    time_axis, current, windows = lagged_pulses(bits, 20e-9)
+    with pytest.raises(BlockError, match="wrong sign"):
+        blocks.dac_delay(time_axis, -current, windows, bits[:-1], 20e-9)
+    with pytest.raises(BlockError, match="no pulse"):
+        blocks.dac_delay(time_axis, current, windows[:1], [1, 0], 20e-9)
+
+
 # PRINTED FIGURES
 
 def test_lines():

@@ -273,3 +273,22 @@ def test_command_prints_the_terms():
     for name in ("sndr_db", "snr_db", "quantization_v2", "resistors_v2", "ota1_thermal_v2", "ota1_flicker_v2",
                  "jitter_v2", "total_v2", "int1_peak_v", "int2_peak_v", "ota1_input_peak_v", "step_error_v"):
         assert math.isfinite(float(printed[name])), name
+
+
+# DAC DELAY
+
+def test_dac2_delay_costs_sndr():
+    # A lagged DAC2 pulse is excess delay in the direct path, so the noise shaping weakens.
+    prompt = loop.measure(ideal(), noise=False, clocks=LONG_CLOCKS, signal_bin=LONG_BIN, realizations=(0,))
+    late = ideal()
+    late["dac2"]["delay_s"] = 150e-9
+    delayed = loop.measure(late, noise=False, clocks=LONG_CLOCKS, signal_bin=LONG_BIN, realizations=(0,))
+    assert delayed["sndr_db"] < prompt["sndr_db"] - 3
+
+
+def test_dac1_delay_keeps_the_charge():
+    # The lag moves each pulse's charge later but loses none, so a DC input keeps its density.
+    late = ideal()
+    late["dac1"]["delay_s"] = 40e-9
+    record = loop.run(loop.Loop.from_blocks(late), 2048, loop.constant(0.3))
+    assert record.bits[0][32:].mean() == pytest.approx(0.65, abs=2 / 2016)
