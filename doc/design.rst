@@ -222,8 +222,10 @@ Comparator and DACs
 
 The comparator decides on int2 at each rising edge, with its offset and with its threshold moved by half
 the hysteresis towards the previous decision. Both DAC pulses fill [T/2, T] at vrefp - vrefn, each scaled
-by its measured charge per pulse against the ideal 0.5 V (T/2)/Rdac. Every clock edge carries 10 ps rms
-of jitter (fixed seed), and each pulse's width error scales its charge.
+by its measured charge per pulse against the ideal 0.5 V (T/2)/Rdac. Each pulse reaches its summing
+node through a first-order lag equal to the delay of its charge centroid that the block bench measures,
+which stands for the DAC resistors' own capacitance along their length (5 ns to 10 ns). Every clock
+edge carries 10 ps rms of jitter (fixed seed), and each pulse's width error scales its charge.
 
 Noise
 ~~~~~
@@ -331,9 +333,10 @@ labelled nets and capacitor values in the netlist, never from device probes (rev
    * - comp
      - offset and hysteresis by a search after full-scale decisions, through the real rzlogic
    * - dac
-     - each DAC's charge per pulse into the summing node against 0.5 V (T/2)/Rdac
+     - each DAC's charge per pulse into the summing node against 0.5 V (T/2)/Rdac, and the delay of the
+       pulse's charge centroid behind the ideal pulse's
 
-At the four corners (``signoff sim signoff/lahmon.toml model``, commit 2ffad74, and again in the
+At the four corners (``signoff sim signoff/lahmon.toml model``, commit 12e2763, and again in the
 sign-off run that the README names):
 
 .. list-table::
@@ -345,20 +348,20 @@ sign-off run that the README names):
      - ss_hot
      - ff_hot
    * - sndr_db
-     - 80.8
-     - 81.1
+     - 80.7
+     - 81.5
      - 79.9
-     - 80.4
+     - 79.9
    * - sndr_noiseless_db
-     - 84.3
-     - 84.1
-     - 83.3
-     - 82.7
+     - 83.6
+     - 83.5
+     - 82.9
+     - 81.9
    * - quantization and distortion (V²)
-     - 4.6e-10
-     - 4.9e-10
-     - 5.8e-10
-     - 6.7e-10
+     - 5.5e-10
+     - 5.6e-10
+     - 6.5e-10
+     - 8.0e-10
    * - Rin1 and Rdac1 (V²)
      - 3.7e-10
      - 3.2e-10
@@ -370,20 +373,25 @@ sign-off run that the README names):
      - 4.0e-11
      - 3.8e-11
    * - jitter, 10 ps rms (V²)
-     - 2.7e-11
      - 2.6e-11
+     - 2.5e-11
      - 2.6e-11
-     - 2.4e-11
+     - 2.8e-11
    * - int1 / int2 peak (V)
-     - 0.34 / 0.28
-     - 0.27 / 0.19
-     - 0.25 / 0.17
-     - 0.45 / 0.49
+     - 0.35 / 0.29
+     - 0.28 / 0.20
+     - 0.27 / 0.18
+     - 0.49 / 0.59
    * - OTA1 gain (dB) / unity gain (MHz)
      - 71.6 / 15.4
      - 71.1 / 15.2
      - 71.6 / 12.8
      - 69.7 / 15.7
+   * - DAC1 / DAC2 delay (ns)
+     - 7.0 / 5.0
+     - 9.2 / 6.7
+     - 9.6 / 7.0
+     - 5.3 / 3.6
 
 Quantization is the largest term at every corner, and the resistors come next. OTA1's own noise is
 under a tenth of the resistors', so the noise budget's 5e-10 V² for OTA1 is far from used. Both

@@ -43,8 +43,8 @@ and the test or run that covers it. The state column gives the figures of the la
      - a1 = 0.12 (Ci1 = 9.24 pF), c1 = 0.4, k2/k1 = 2.0 (Rdac2 = 2.083 Rin2).
      - mod_dc prints int1_peak_v and int2_peak_v at every corner, and the model bench prints both
        peaks at -6 dBFS at every corner
-     - met: at -6 dBFS the model's int1 peaks at 0.45 V and int2 at 0.49 V at worst (ff_hot, commit
-       2ffad74); at ±0.5 FS DC on transistors int1 peaks at 0.51 V and int2 at 0.60 V (ff_hot); mod_sine
+     - met: at -6 dBFS the model's int1 peaks at 0.49 V and int2 at 0.59 V at worst (ff_hot, commit
+       12e2763); at ±0.5 FS DC on transistors int1 peaks at 0.51 V and int2 at 0.60 V (ff_hot); mod_sine
        was not run at the ff_hot crossing, where the model's peaks stand in
    * - R5
      - Keeping trim bits by sign leaves a one-sided residual, and the step drifts up to 22 % over
@@ -62,9 +62,9 @@ and the test or run that covers it. The state column gives the figures of the la
      - degrades margin
      - k2/k1 = 2.0 and the revised noise budget (1.5e-9 V2, 79 dB).
      - the model bench prints each noise term at every corner
-     - met: total 0.97e-9 V² to 1.28e-9 V² against the revised 1.5e-9 V²; quantization 4.6e-10 V² to
-       6.7e-10 V², above the budget's 4e-10 V² to 5e-10 V², and OTA1 3e-11 V² to 4e-11 V², far under
-       its 5e-10 V² (commit 2ffad74)
+     - met: total 0.89e-9 V² to 1.29e-9 V² against the revised 1.5e-9 V²; quantization 5.5e-10 V² to
+       8.0e-10 V², above the budget's 4e-10 V² to 5e-10 V², and OTA1 2.4e-11 V² to 4e-11 V², far under
+       its 5e-10 V² (commit 12e2763)
    * - R7
      - If the common modes settle only at 16 us, the count at ss_cold errs by 3 ones.
      - degrades margin
@@ -163,8 +163,8 @@ and the test or run that covers it. The state column gives the figures of the la
      - The model fault doubles every Rdac2 unit's length in int2_rc (a schematic leaf), so k2/k1 falls
        to 1.0. The model reads Rdac2 from its own passives deck.
      - [[fault]] tests/faults/rdac2_unit_doubled.patch, fails spec:sndr
-     - caught: under signoff sim the SNDR fell from 80.8 dB to 64.5 dB at tt (16.3 dB, against the 5.9 dB
-       that the worst corner leaves) and from 79.9 dB to 77.0 dB at ss_hot
+     - caught: under signoff sim at commit cd1b5c2 the SNDR fell from 80.8 dB to 64.5 dB at tt (16.3 dB,
+       against the 5.9 dB that the worst corner leaves) and from 79.9 dB to 77.0 dB at ss_hot
    * - W3
      - Choosing gm after the drawing moves the trim step, which has little room at ff_hot.
      - degrades margin
