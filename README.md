@@ -116,18 +116,26 @@ minutes. KLU and a 10 ns step ceiling had already halved the first 25 µs (doc/d
 ## Set-up
 
 The project needs ngspice, xschem, Magic, Netgen, KLayout (its Python module, for the layout
-pictures), GNU make, Python 3 with the packages in requirements.txt, the SKY130 PDK under
-`$PDK_ROOT`, and `signoff`, the sign-off tool that judges every row above. Only a run whose last line
-is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed, with its
+pictures), Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, GNU
+make, Python 3 with the packages in requirements.txt, the SKY130 PDK under `$PDK_ROOT`, and
+`signoff`, the sign-off tool that judges every row above. Only a run whose last line is
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed, with its
 reason, in signoff/pending.
 
-    make netlist     # xschem leaves into build/netlist/
-    make layout      # ota1 and int1_rc from their Magic scripts into build/layout/
-    make test        # what CI runs: netlists, layouts, unit tests, signoff run on every configuration
-    make sim         # the modulator at tt on a 0.3 FS DC input: ones density, build/sim/mod_dc.png
-    make pictures    # doc/ota1_layout.png and doc/int1_rc_layout.png from the built layouts
-    make crossings   # every block bench once at the crossings of the ranges, into doc/crossings.rst
-    make long-spectrum   # 8,192-clock sine record at ss_cold on transistors, SNDR and spectrum; hours, not in CI
+    make netlist        # xschem leaves into build/netlist/
+    make layout         # ota1 and int1_rc from their Magic scripts into build/layout/
+    make test           # what CI runs: netlists, layouts, unit tests, signoff run on every configuration
+    make sim            # the modulator at tt on a 0.3 FS DC input: ones density, build/sim/mod_dc.png
+    make pictures       # doc/ota1_layout.png and doc/int1_rc_layout.png from the built layouts
+    make crossings      # every block bench once at the crossings of the ranges, into doc/crossings.rst
+    make long-spectrum  # 8,192-clock sine record on transistors (CORNER, RELTOL); hours, not in CI
+    make gm-sweep       # OTA1's gm against the model's SNDR at ss_hot, doc/gm_sweep.rst and .png
+    make model-curves   # the datasheet's model curves, SNDR against amplitude and the spectrum
+    make trim-bench     # the trim search's Icarus testbench and reset test
+    make trim-flow      # the trim logic through the OpenROAD flow, violations and slack
 
 `.ci/run` installs the Python packages and calls `make test`. signoff/lahmon.toml holds the whole
-modulator (kind models) and signoff/integ1.toml the drawn first integrator (kind analog).
+modulator (kind models) and signoff/integ1.toml the drawn first integrator (kind analog). The
+datasheet is doc/datasheet.rst, the production trim procedure doc/trim_procedure.rst, the design
+doc/design.rst, the review of its plan doc/design_review.rst and the failures met on the way
+doc/design_notes.rst.
