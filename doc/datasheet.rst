@@ -116,8 +116,8 @@ Curves
 ------
 
 The model curves were made by ``make model-curves`` and ``make gm-sweep`` with the ss_hot block
-figures of the model bench (commit 556eb2c). SNDR peaks at 81.7 dB at -4 dBFS and is 80.8 dB at
--6 dBFS. It falls to 75.5 dB at -1 dBFS, where the loop starts to overload.
+figures of the model bench (commit 12e2763). SNDR peaks at 81.4 dB at -3 dBFS and is 79.9 dB at
+-6 dBFS. It falls to 75.2 dB at -1 dBFS, where the loop starts to overload.
 
 .. image:: model_sndr_amplitude.png
    :width: 48 %

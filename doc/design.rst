@@ -422,7 +422,7 @@ the DC gain and the output stage's gm_out follow gm, g3 follows gm³, the white 
 doc/gm_sweep.rst and doc/gm_sweep.png and prints the least gm that keeps 77 dB.
 
 We ran it at ss_hot, the corner with the least SNDR, the least unity gain and the hottest resistors
-(commit 556eb2c). The SNDR is flat within 0.7 dB from 16 µS to 220 µS, and 77 dB holds down to 3.8 µS.
+(commit 12e2763). The SNDR is flat within 0.4 dB from 16 µS to 220 µS, and 77 dB holds down to 3.7 µS.
 Below about 30 µS OTA1's input peaks at tens of millivolts, beyond the range in which the model takes
 the pair as linear, so that least gm is optimistic, but the SNDR row clearly doesn't set OTA1's gm.
 Two locked rows do:
@@ -441,7 +441,63 @@ the 12 MHz row is what holds it.
 Long record on transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-LONG_RECORD
+``make long-spectrum`` runs the whole modulator on transistors (ota1 and int1_rc extracted, the rest
+schematics) at tt with a -6 dBFS sine on bin 5 of 8,192 clocks after 64 settling clocks, and reads its
+SNDR with the window and bins of the model. The devices are silent in transient, so these are noiseless
+figures, held against the model with every noise source off on the same record
+(``python3 -m lahmon.loop blocks.json --noise off --clocks 8192 --bin 5 --records 1``, with the tt block
+figures of the model bench at commit 12e2763).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - reltol
+     - Commit
+     - SNDR (dB)
+     - Largest harmonic (dBc)
+   * - transistors, Rdac2 in 1.41 µm units
+     - 1e-4
+     - 31abe50
+     - 78.2
+     - -86.1
+   * - transistors
+     - 1e-3
+     - 224360a
+     - 82.1
+     - -87.2
+   * - transistors
+     - 1e-4
+     - 224360a
+     - 83.2
+     - -89.5
+   * - model, same sine phase
+     - 
+     - 12e2763
+     - 81.3
+     - -88.1
+   * - model, eight sine phases
+     - 
+     - 12e2763
+     - 79.0 to 83.1, mean 81.4, 1.1 rms
+     -
+
+The two tolerances agree within 1.1 dB, just outside the 1 dB we asked of them, and the model lies
+1.9 dB below the reltol 1e-4 record and 0.8 dB below the 1e-3 one, outside our 1.5 dB at the tighter
+tolerance. We did not close either gap. The model's own SNDR on this record spreads by 1.1 dB rms when
+only the sine's phase changes, so one 8,192-clock record cannot resolve 1 dB, and a second tolerance
+or a second transistor record changes the quantization pattern as much as a phase does. The model's
+figure is the lower one, so the sndr row, which the model decides, is not flattered. Both gaps stay
+listed in signoff/pending (long_record). The one effect that the comparison did bring out was the DAC2
+resistor's delay (design notes, Whole modulator): the record before the fix read 78.2 dB, 5 dB below
+the same record after it, and the model now carries each DAC's measured delay.
+
+.. image:: long_spectrum_tt.png
+   :width: 60 %
+
+The spectrum is the reltol 1e-4 record at commit 224360a, drawn by lahmon/spectrum.py. Each 8,192-clock
+record took 2 hours 11 minutes (1e-4) and 1 hour 12 minutes (1e-3) of one thread, with other runs on
+the machine's other cores.
 
 Trim logic
 ----------

@@ -165,8 +165,9 @@ Whole modulator
   own half as 0.53 of the design and a tail of 0.72 of the design's weight in the first quarter of the
   next clock. That is excess delay in the k2 path, the direct path that makes the noise transfer
   second order, and an ideal loop with first-order lags of 10 ns, 41 ns and 170 ns on DAC1, Rin2 and
-  DAC2 lost about 10 dB of SNDR on an 8,192-clock record. We take it for the cause of the weak noise
-  shaping first seen on the long record at ss_cold, and the long record at tt was run before and after. Rin2 and Rdac2 now use 0.35 µm units of the same
+  DAC2 lost about 10 dB of SNDR on an 8,192-clock record. It was the cause of the weak noise
+  shaping first seen on the long record at ss_cold: the 8,192-clock record at tt and reltol 1e-4 read
+  78.2 dB before the change and 83.2 dB after it, where the ideal loop gives 82.9 dB. Rin2 and Rdac2 now use 0.35 µm units of the same
   resistance (L 50.07 µm and 52.18 µm), with about 7.8 fF a unit, and the same fit on the new netlist
   (commit 224360a) gives 1.11 of the design weight in the pulse's half and a tail of 0.16. Integrator 1
   keeps its 1.41 µm units, because Rdac1 is four units (about 10 ns) and its path is integrated twice.

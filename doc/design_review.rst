@@ -146,7 +146,9 @@ and the test or run that covers it. The state column gives the figures of the la
        in a mod_dc trace found half of each DAC2 pulse arriving in the next clock's rz half. Rin2 and
        Rdac2 are now 0.35 µm units of the same resistance (design notes, Whole modulator).
      - ``make long-spectrum`` (outside CI) at tt, before and after; the int2 step fit
-     - LONG_RECORD_STATE
+     - met: the same 8,192-clock record at tt and reltol 1e-4 read 78.2 dB before (commit 31abe50) and
+       83.2 dB after (commit 224360a), against 82.9 dB for the ideal loop on that record; the ss_cold
+       record was not rerun
    * - W1
      - A device probe in ota1_ac voids every run on an extracted netlist, and the AC benches held
        copies of integ1's estimated loads.
@@ -171,7 +173,7 @@ and the test or run that covers it. The state column gives the figures of the la
      - The layout scripts keep every size and finger count as a named value and compute positions
        from them. A copy of layout/ota1.tcl with 11 values changed stayed DRC-clean.
      - trim_step, trim_step_corner and ota1_ugbw after any resize
-     - not resized: the gm sweep at ss_hot keeps 77 dB down to 3.8 µS, and the chosen gm, 0.973 of
+     - not resized: the gm sweep at ss_hot keeps 77 dB down to 3.7 µS, and the chosen gm, 0.973 of
        OTA1's, is set by trim_step_corner and ota1_ugbw, so the layout was not redrawn (design document,
        gm choice)
    * - W4

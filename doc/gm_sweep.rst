@@ -28,31 +28,31 @@ overstates the SNDR.
      - 50
      - 2.35e-09
      - 1.2e+02
-     - 74.5
+     - 74.4
    * - 3.1
      - 0.26
      - 37.6
      - 129.2
      - 25
      - 1.18e-09
-     - 1e+02
-     - 76.5
+     - 1.1e+02
+     - 76.8
    * - 4.7
      - 0.38
      - 41.2
      - 105.5
      - 16.7
      - 7.95e-10
-     - 92
-     - 77.6
+     - 95
+     - 77.4
    * - 7.8
      - 0.64
      - 45.6
      - 81.7
      - 10
      - 4.84e-10
-     - 75
-     - 78.8
+     - 76
+     - 79.2
    * - 15.7
      - 1.28
      - 51.6
@@ -60,7 +60,7 @@ overstates the SNDR.
      - 5
      - 2.50e-10
      - 50
-     - 79.5
+     - 79.7
    * - 31.4
      - 2.56
      - 57.6
@@ -68,7 +68,7 @@ overstates the SNDR.
      - 2.5
      - 1.34e-10
      - 29
-     - 80.0
+     - 79.6
    * - 78.5
      - 6.41
      - 65.6
@@ -76,7 +76,7 @@ overstates the SNDR.
      - 1
      - 6.35e-11
      - 12
-     - 80.1
+     - 79.8
    * - 156.9
      - 12.82
      - 71.6
@@ -92,9 +92,9 @@ overstates the SNDR.
      - 0.357
      - 3.35e-11
      - 4.6
-     - 80.1
+     - 79.8
 
-The least gm that keeps 77 dB at this corner is 3.8 µS.
+The least gm that keeps 77 dB at this corner is 3.7 µS.
 
 .. image:: gm_sweep.png
    :width: 60 %
