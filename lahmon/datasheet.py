@@ -5,8 +5,13 @@ import sys
 import tomllib
 from pathlib import Path
 
-LIMITS = ("signoff/lahmon.limits.toml", "signoff/integ1.limits.toml")
-VALUES = ("build/signoff/lahmon/spec/values.csv", "build/signoff/integ1/spec/values.csv")
+# Each configuration's rows with the values its own run left, so a row name shared by two
+# configurations keeps two lines.
+CONFIGURATIONS = (
+    (("signoff/lahmon.limits.toml", "signoff/lahmon.toml"), "build/signoff/lahmon/spec/values.csv"),
+    (("signoff/integ1.limits.toml",), "build/signoff/integ1/spec/values.csv"),
+)
+ORIGINS = {"model.": "model", "trim_bench.": "Icarus", "trim_flow.": "OpenROAD flow"}
 OUTPUT = Path("doc/datasheet_results.rst")
 OFFSET_RUNS = "build/signoff/lahmon"
 OFFSET_PICTURE = Path("doc/offset_trim.png")
@@ -62,8 +67,9 @@ def read_values(path):
 # TABLE
 
 def source(spec, netlists):
-    if spec["figure"].startswith("model."):
-        return "model"
+    for prefix, origin in ORIGINS.items():
+        if spec["figure"].startswith(prefix):
+            return origin
     names = sorted(set(netlists))
     return " and ".join(names)
 
@@ -85,7 +91,7 @@ def summarise(limits, values):
                           "not measured"))
             continue
         numbers = [entry["value"] for entry in entries]
-        typical = [entry["value"] for entry in entries if entry["where"].split()[0] == TYPICAL]
+        typical = [entry["value"] for entry in entries if entry["where"].replace(",", " ").split()[0] == TYPICAL]
         lines.append((spec.get("about", name), limit_text(spec), number(min(numbers)), span(typical),
                       number(max(numbers)), spec.get("unit", ""),
                       source(spec, [entry["netlist"] for entry in entries])))
@@ -176,9 +182,10 @@ def main(argv=None):
     if len(argv) != 1:
         sys.exit("datasheet: give the run that made the values, e.g. 'CI on commit abc1234'")
     try:
-        limits = read_limits(LIMITS)
-        values = [row for path in VALUES for row in read_values(path)]
-        OUTPUT.write_text(render(summarise(limits, values), argv[0]))
+        lines = []
+        for limits, values in CONFIGURATIONS:
+            lines += summarise(read_limits(limits), read_values(values))
+        OUTPUT.write_text(render(lines, argv[0]))
         plot_offsets(read_offsets(OFFSET_RUNS), argv[0], OFFSET_PICTURE)
     except DatasheetError as error:
         sys.exit(f"datasheet: {error}")

@@ -50,6 +50,29 @@ def test_least_typical_greatest(tmp_path, limits, order):
     assert never[6] == "not measured" and never[1] == "≤ 1"
 
 
+def test_typical_of_a_sample_row(tmp_path, limits):
+    text = HEADER + 'gain,"tt, 3sigma of 30 samples",61,dB,schematic\ngain,"ff_hot, 3sigma of 30 samples",64,dB,schematic\n'
+    gain = datasheet.summarise(limits, datasheet.read_values(write(tmp_path, "values.csv", text)))[0]
+    assert gain[2:5] == ("61", "61", "64")
+
+
+def test_logic_rows_name_their_tool(tmp_path):
+    limits = datasheet.read_limits([write(tmp_path, "limits.toml", """
+[[spec]]
+name = "bench"
+figure = "trim_bench.failures"
+max = 0
+
+[[spec]]
+name = "slack"
+figure = "trim_flow.slack_slow_ns"
+min = 0
+""")])
+    text = HEADER + "bench,tt,0,,schematic\nslack,tt,0.8,ns,schematic\n"
+    bench, slack = datasheet.summarise(limits, datasheet.read_values(write(tmp_path, "values.csv", text)))
+    assert bench[6] == "Icarus" and slack[6] == "OpenROAD flow"
+
+
 def test_typical_span(tmp_path, limits):
     text = HEADER + "gain,tt vin_fs=0.5,61,dB,schematic\ngain,tt vin_fs=-0.5,63,dB,schematic\n"
     gain = datasheet.summarise(limits, datasheet.read_values(write(tmp_path, "values.csv", text)))[0]
