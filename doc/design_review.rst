@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, and a second set of cases was raised on the plan and
 the specification later. Each row gives the failing case, its severity, the fix (or the reason for none)
-and the test or run that covers it. The state column gives the figures of the last `signoff run` named in the README.
+and the test or run that covers it. The state column gives the figures of the last `signoff run` named in the README (the CI run of
+commit fab9e9a) unless it names another run.
 
 .. list-table::
    :header-rows: 1
@@ -106,7 +107,7 @@ and the test or run that covers it. The state column gives the figures of the la
        drawn cells to DRC, LVS and the locked ota1_gain row.
      - signoff run on both configurations; the model's OTA1 parameters come with the model (pending)
      - met on the extracted cells: integ1 SIGNOFF PASS, ota1_gain 70.2 dB at worst; the drawing cost
-       1.2 MHz of unity gain at ss_hot, and trimming Cc for its fringe won back 0.45 MHz (13.0 MHz)
+       1.2 MHz of unity gain at ss_hot, and trimming Cc for its fringe won back 0.45 MHz (13.05 MHz)
    * - V1
      - 48 res_high_po devices were 1 µm wide, a width the PDK does not draw, so they would extract as
        an uncharacterised generic device.
@@ -129,7 +130,7 @@ and the test or run that covers it. The state column gives the figures of the la
      - The flat part is the nulling resistor's path (β gm1 (Rz - 1/gm2) above 1/(2π Rz Cc)). Rz is cut
        to 2.17 kΩ and Cc raised to 1.82 pF, within 113 µA.
      - ota1_gain_margin on the extracted cells at every corner
-     - met: 9.2 dB at worst (ss_cold); phase margin 53.3° at ff_hot, below the 60° budget and above the
+     - met: 9.1 dB at worst (ss_cold); phase margin 53.4° at ff_hot, below the 60° budget and above the
        45° row
    * - V4
      - mod_dc and mod_sine repeated their host section.
