@@ -11,18 +11,13 @@ import time
 import numpy as np
 
 from lahmon import loopgain, wrdata
+from lahmon.offset import SPICEINIT
 
 CLOCK = 2e6  # Hz
 PERIOD = 1 / CLOCK
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 SETTINGS = ("corner", "temp_c", "vdd", "clock_hz", "vrefp", "vrefn", "vcm")  # not printed as figures
-
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set ngbehavior=hsa
-"""
 
 # OTA SWEEPS
 COARSE_SPAN = 30e-3  # V of vid either side of zero
@@ -471,6 +466,15 @@ def window_pwl(starts, width, ramp=RAMP):
 
 # DAC
 
+def window_samples(time_axis, current, start, end, what):
+    """The simulator's points inside (start, end) with the window's own ends interpolated."""
+    if start < time_axis[0] or end > time_axis[-1]:
+        raise BlockError(f"{what}: window {start:.4g} s to {end:.4g} s lies outside the record")
+    inside = (time_axis > start) & (time_axis < end)
+    t = np.concatenate(([start], time_axis[inside], [end]))
+    return t, np.interp(t, time_axis, current)
+
+
 def pulse_charges(time_axis, current, windows):
     """Charge of current over each (start, end) window, trapezoidal on the simulator's points."""
     time_axis = np.asarray(time_axis, dtype=float)
@@ -479,11 +483,7 @@ def pulse_charges(time_axis, current, windows):
         raise BlockError("charge: time must rise strictly, with as many current points")
     charges = []
     for start, end in windows:
-        if start < time_axis[0] or end > time_axis[-1]:
-            raise BlockError(f"charge: window {start:.4g} s to {end:.4g} s lies outside the record")
-        inside = (time_axis > start) & (time_axis < end)
-        t = np.concatenate(([start], time_axis[inside], [end]))
-        i = np.interp(t, time_axis, current)
+        t, i = window_samples(time_axis, current, start, end, "charge")
         charges.append(float(np.sum((i[1:] + i[:-1]) / 2 * np.diff(t))))
     return charges
 
@@ -522,11 +522,7 @@ def dac_delay(time_axis, current, windows, bits, lead):
     for (start, end), bit, before in zip(windows, bits[1:], bits[:-1]):
         if bit != before:
             continue
-        if start < time_axis[0] or end > time_axis[-1]:
-            raise BlockError(f"delay: window {start:.4g} s to {end:.4g} s lies outside the record")
-        inside = (time_axis > start) & (time_axis < end)
-        t = np.concatenate(([start], time_axis[inside], [end]))
-        i = np.interp(t, time_axis, current)
+        t, i = window_samples(time_axis, current, start, end, "delay")
         charge = np.sum((i[1:] + i[:-1]) / 2 * np.diff(t))
         moment = np.sum((i[1:] * t[1:] + i[:-1] * t[:-1]) / 2 * np.diff(t))
         if charge == 0 or (charge > 0) != (bit == 1):
@@ -1081,15 +1077,19 @@ def lines(blocks):
     return printed
 
 
+def report(blocks):
+    for line in lines(blocks):
+        print(line)
+    print("note: every noise figure is an estimate from .noise, and gm_s is 2 pi ugbw cc")
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise BlockError("SIGNOFF_DIR is not set")
     timings = {}
     blocks = measure(folder, timings)
-    for line in lines(blocks):
-        print(line)
-    print("note: every noise figure is an estimate from .noise, and gm_s is 2 pi ugbw cc")
+    report(blocks)
     print(f"note: decks ran {sum(timings.values()):.0f} s ("
           + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in timings.items()) + ")")
 

@@ -15,9 +15,7 @@ def main():
     # BLOCKS AT THE CORNER
     timings = {}
     figures = blocks.measure(folder, timings)
-    for line in blocks.lines(figures):
-        print(line)
-    print("note: every noise figure is an estimate from .noise, and gm_s is 2 pi ugbw cc")
+    blocks.report(figures)
 
     # LOOP IN TIME
     result = loop.measure(figures)
