@@ -33,7 +33,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(dout) v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n)
-save v(rin1) v(rdac1) v(rsum1) v(rin2) v(rdac2) i(vrin1) i(vrdac1) i(vrin2) i(vrdac2) i(vrsum1) i(vrsum2)
+save v(rin1) v(rdac1) v(rsum1) v(rin2) v(rdac2) v(rsum2) i(vrin1) i(vrdac1) i(vrin2) i(vrdac2) i(vrsum1) i(vrsum2)
 tran 5n 145.5u 0 10n
 linearize
 let clk = v(clk)
@@ -50,16 +50,17 @@ echo "t_first = $&tfirst" >> params.txt
 echo "n_skip = 32" >> params.txt
 echo "n_count = 256" >> params.txt
 
-* KLU is kept off the small-signal run, where it has failed before.
+* Sparse for the small-signal runs, as the block bench's noise decks use, because KLU breaks .noise;
+* op and ac were not tried with KLU.
 option sparse
 op
 let rin1_v = v(rin1) - v(rsum1)
 let rin1_a = -i(vrin1)
 let rdac1_v = v(rdac1) - v(rsum1)
 let rdac1_a = -i(vrdac1)
-let rin2_v = v(rin2) - v(rsum1)
+let rin2_v = v(rin2) - v(rsum2)
 let rin2_a = -i(vrin2)
-let rdac2_v = v(rdac2) - v(rsum1)
+let rdac2_v = v(rdac2) - v(rsum2)
 let rdac2_a = -i(vrdac2)
 echo "rin1_v = $&rin1_v" > passives.txt
 echo "rin1_a = $&rin1_a" >> passives.txt

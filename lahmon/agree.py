@@ -34,10 +34,6 @@ def passives(folder):
     return result
 
 
-def coefficients(values):
-    return model.Coefficients.from_rc(values["rin1"], values["ci1"], values["rin2"], values["rdac2"], values["ci2"])
-
-
 # TRANSISTORS
 
 def start_state(run):
@@ -57,7 +53,7 @@ def blocks(values, clock=model.CLOCK):
     The ones density over the window depends on the OTAs, the comparator and the DAC switches only
     through offsets and charge per pulse, which their own rows hold within 0.3 % at every corner.
     """
-    figures = loop.ideal_blocks(clock, coefficients(values))
+    figures = loop.ideal_blocks(clock)
     figures.update(rin1_ohm=values["rin1"], rdac1_ohm=values["rdac1"], ci1_f=values["ci1"],
                    rin2_ohm=values["rin2"], rdac2_ohm=values["rdac2"], ci2_f=values["ci2"])
     for dac, resistor in (("dac1", "rdac1"), ("dac2", "rdac2")):

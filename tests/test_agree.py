@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lahmon import agree, loop
+from lahmon import agree, loop, model
 from lahmon.density import MeasureError
 from lahmon.wrdata import WrdataError
 from test_density import write_run
@@ -48,7 +48,8 @@ def test_passives_known_values(tmp_path):
     values = agree.passives(tmp_path)
     assert values["rin1"] == pytest.approx(RIN1, rel=1e-9)
     assert values["rdac2"] == pytest.approx(RDAC2, rel=1e-9)
-    coefficients = agree.coefficients(values)
+    coefficients = model.Coefficients.from_rc(values["rin1"], values["ci1"], values["rin2"], values["rdac2"],
+                                              values["ci2"])
     assert (coefficients.a1, coefficients.c1, coefficients.a2) == pytest.approx((0.12, 0.4, 0.096), rel=1e-9)
 
 
