@@ -262,7 +262,7 @@ Record
 
 The record is a −6 dBFS sine at bin 41 of 65,536 clocks (1.25 kHz) after 64 settling clocks, measured
 with the periodic Hann window and the band of lahmon/spectrum.py. Four records (sine phases 0 to 3 rad, noise realizations 0 to 3)
-run side by side, and their powers are averaged. Eight single records of the typed-in tt case spread by
+run side by side, and their powers are averaged. Eight single records of the typed-in tt case (commit a78c057) spread by
 0.52 dB rms, so the average of four resolves the SNDR to about 0.5 dB at two sigma. Each record is also
 run without noise, which gives the quantization and distortion term. One model run at one corner takes
 about 45 s on one core.
@@ -428,8 +428,8 @@ the pair as linear, so that least gm is optimistic, but the SNDR row clearly doe
 Two locked rows do:
 
 - ota1_ugbw needs 12 MHz with the real load. OTA1 reads 12.8 MHz at ss_hot in the model bench and
-  13.0 MHz in ota1_ac, so gm may fall by 6 % at most.
-- trim_step_corner reads 0.584 mV at ff_hot against 0.6 mV, and the step is ΔI/gm, so gm may fall by
+  13.05 MHz in ota1_ac (CI run of fab9e9a), so gm may fall by 6 % at most.
+- trim_step_corner reads 0.584 mV at ff_hot against 0.6 mV (CI run of fab9e9a), and the step is ΔI/gm, so gm may fall by
   2.7 % at most with the trim feed unchanged (review case W3).
 
 The chosen gm is therefore 0.973 of OTA1's, 153 µS at ss_hot against the 157 µS it has (168 µS at tt).

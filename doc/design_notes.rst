@@ -172,6 +172,28 @@ Whole modulator
   (commit 224360a) gives 1.11 of the design weight in the pulse's half and a tail of 0.16. Integrator 1
   keeps its 1.41 µm units, because Rdac1 is four units (about 10 ns) and its path is integrated twice.
 
+Model and trim logic
+--------------------
+
+- **Long record refused by its own post.** The first 8,192-clock record (tt, reltol 1e-3, commit
+  224360a) ran for 72 minutes and then failed in lahmon/spectrum.py, because ngspice's echo writes fin
+  to five figures (1220.7 for 1220.703125) and the coherence check allowed 1e-6. The check now allows
+  1e-4, still far inside one bin (1/5 of the signal's frequency here), and a test feeds it fin as
+  ngspice prints it. The post was rerun on the same folder.
+- **Model short of the DAC resistors' delay.** With the model bench at commit 2ffad74, the model's
+  noiseless SNDR on the long record's sine was 83.9 dB against 82.1 dB on transistors (reltol 1e-3).
+  The DAC pulses of the model arrived at once, while the poly resistors' own capacitance delays them.
+  The block bench now measures each DAC's charge-centroid delay (5 ns to 10 ns) and the model lags each
+  pulse by it (commit 12e2763), which gives 81.3 dB on that record. The remaining gaps are listed in
+  signoff/pending (long_record).
+- **Trim count cannot resolve a boundary.** An offset 0.05 mV from a step boundary leaves the two last
+  counts 0.8 count apart, and the search kept the farther code (+2.20 mV, residual -0.30 mV). No change
+  of the logic fixes this within 16,384 clocks a step, so the case stays in the testbench as a listed
+  miss (trim_listed_miss).
+- **gm sweep below the pair's range.** At a tenth of OTA1's gm and below, the model's OTA1 input peaks
+  at tens of millivolts, where the pair is no longer linear, and the model has no large-signal pair.
+  The sweep page says so, and the gm choice does not rest on those points.
+
 Layout
 ------
 
