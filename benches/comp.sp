@@ -35,8 +35,10 @@ rinp inps inp 5k
 rinn inns inn 5k
 
 * DEVICE UNDER TEST AND ITS LOAD
-xcomp vddc vss inp inn clk q qb comp
-xlogic vdd vss clk q up upb dn dnb rz rzb dout rzlogic
+* The comparator is clocked by rzlogic, and its delays are read from the top's clk.
+xcomp vddc vss inp inn clkc q qb comp
+xlogic vdd vss clk q up upb dn dnb rz rzb dout pd clkc rzlogic
+rpd vss pd 1k
 cdout dout 0 50f
 xsw1 vdd vss vrefp vrefn dacp1 dacn1 up upb dn dnb rz rzb dac_sw
 xsw2 vdd vss vrefp vrefn dacp2 dacn2 up upb dn dnb rz rzb dac_sw

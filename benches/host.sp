@@ -3,9 +3,11 @@
 .include spice/integ1.spice
 .include spice/integ2.spice
 .include spice/lahmon.spice
+.include spice/wires.spice
 
 .param tramp=1u tclk=500n tedge=1n
 .param duty=0.5 bias_current=5u
+.param pd_on=0 pd_hold=20u
 .param tfirst={tramp}
 .csparam supply={vdd}
 .csparam tfirst={tfirst+tedge/2}
@@ -38,5 +40,16 @@ rt2 0 trim2 1k
 rt1 0 trim1 1k
 rt0 0 trim0 1k
 
-xdut vdd 0 vinp vinn vrefp vrefn ibias clk trim4 trim3 trim2 trim1 trim0 dout lahmon
+* POWER-DOWN
+* With pd_on=1, pd rises with the supply and falls pd_hold after the ramp.
+vpd pd_host 0 pwl(0 0 {tramp} {pd_on*vdd} {tramp+pd_hold} {pd_on*vdd} {tramp+pd_hold+tedge} 0)
+rpd pd_host pd 1k
+
+xdut vdd 0 vinp vinn vrefp vrefn ibias clk trim4 trim3 trim2 trim1 trim0 pd dout lahmon
 cdout dout 0 50f
+
+* WIRE LOADS
+xwires1 xdut.int1p xdut.int1n xdut.xint1.sump xdut.xint1.sumn xdut.dac1p xdut.dac1n 0 integ1_wires
+xwires2 xdut.int2p xdut.int2n xdut.xint2.sump xdut.xint2.sumn xdut.dac2p xdut.dac2n 0 integ2_wires
+xwires xdut.up xdut.upb xdut.dn xdut.dnb xdut.rz xdut.rzb clk xdut.clkc xdut.q xdut.int2p xdut.int2n
++ xdut.vcm pd xdut.pdb 0 lahmon_wires

@@ -2,6 +2,7 @@ OTA1 in integrator 1 with its real load: gain, loop gains and margins
 
 .include spice/integ1.spice
 .include spice/integ2.spice
+.include spice/wires.spice
 
 * SUPPLIES AND BIAS
 .param bias_current=5u
@@ -33,6 +34,8 @@ vrefn vrefn0 0 {vrefn}
 rrefp vrefp0 vrefp 50
 rrefn vrefn0 vrefn 50
 vlogichigh logichigh 0 {vdd}
+rpd vss pd 1k
+rpdb logichigh pdb 1k
 rrz logichigh rz 1k
 rrzb vss rzb 1k
 rup vss up 1k
@@ -52,7 +55,7 @@ rinn vinn0 vinn 50
 x1rc vinp vinn dac1p dac1n sump sumn int1p int1n vss int1_rc
 x1wires int1p int1n sump sumn dac1p dac1n vss integ1_wires
 xdac1 vdd vss vrefp vrefn dac1p dac1n up upb dn dnb rz rzb dac_sw
-xota1 vdd_ota1 vss gate1p gate1n int1p int1n vcm1 ib1 trim4 trim3 trim2 trim1 trim0 ota1
+xota1 vdd_ota1 vss gate1p gate1n int1p int1n vcm1 ib1 trim4 trim3 trim2 trim1 trim0 pd pdb ota1
 
 * LOOP BREAK AT OTA1'S GATES
 * Series sources carry the voltage injection and the shunt sources the current injection,
@@ -86,7 +89,7 @@ ioutn 0 int1n dc 0 ac 0
 x2rc int1p int1n dac2p dac2n sum2p sum2n int2p int2n vss int2_rc
 x2wires int2p int2n sum2p sum2n dac2p dac2n vss integ2_wires
 xdac2 vdd vss vrefp vrefn dac2p dac2n up upb dn dnb rz rzb dac_sw
-xota2 vdd vss sum2n sum2p int2p int2n vcm2 ib2 ota2
+xota2 vdd vss sum2n sum2p int2p int2n vcm2 ib2 pd pdb ota2
 
 * DC closure as for integrator 1
 eclose2p close2p 0 vol='{vcm} + (v(int2p) - v(int2n)) / 2'

@@ -1,6 +1,6 @@
 OTA1 inside int1_rc alone: DC gain with its own load
 
-.include spice/integ1.spice
+.include spice/wires.spice
 
 * SUPPLY AND BIAS
 vsup vdd 0 {vdd}
@@ -16,6 +16,10 @@ rtrim3 0 trim3 1k
 rtrim2 0 trim2 1k
 rtrim1 0 trim1 1k
 rtrim0 0 trim0 1k
+
+* AWAKE
+rpd 0 pd 1k
+rpdb vdd pdb 1k
 
 * DAC ENDS IN RZ
 * 2.5 kohm between the DAC ends stands for the rz short at ss_cold, centred on vcm.
@@ -38,7 +42,7 @@ rsourcen driven inn 100
 
 * INTEGRATOR 1
 xrc inp inn dacp dacn sump sumn outp outn 0 int1_rc
-xota vdd 0 sumn sump outp outn vcm ibias trim4 trim3 trim2 trim1 trim0 ota1
+xota vdd 0 sumn sump outp outn vcm ibias trim4 trim3 trim2 trim1 trim0 pd pdb ota1
 xwires outp outn sump sumn dacp dacn 0 integ1_wires
 
 .control

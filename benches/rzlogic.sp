@@ -19,7 +19,10 @@ eq qs 0 bits 0 {vdd}
 rq qs q 1k
 
 * DEVICE UNDER TEST AND ITS LOADS
-xlogic vddl vss clk q up upb dn dnb rz rzb dout rzlogic
+xlogic vddl vss clk q up upb dn dnb rz rzb dout pd clkc rzlogic
+rpd vss pd 1k
+vddc vddc 0 {vdd}
+xclkload vddc vss cm cm clkc cq cqb comp
 cdout dout 0 50f
 xsw1 vdd vss vrefp vrefn dacp1 dacn1 up upb dn dnb rz rzb dac_sw
 xsw2 vdd vss vrefp vrefn dacp2 dacn2 up upb dn dnb rz rzb dac_sw

@@ -539,6 +539,7 @@ INCLUDES = """.include {header}
 .include {netlist}
 .include {root}/spice/integ1.spice
 .include {root}/spice/integ2.spice
+.include {root}/spice/wires.spice
 """
 
 HOST = """vsup vdd 0 {{vdd}}
@@ -548,7 +549,8 @@ rrefp vrefp0 vrefp 50
 rrefn vrefn0 vrefn 50
 iib vdd ibias 5u
 rib vdd ibias 10meg
-xbias vdd 0 ibias vrefp vrefn vcm ib_ota1 ib_ota2 bias
+rpd 0 pd 1k
+xbias vdd 0 ibias vrefp vrefn vcm ib_ota1 ib_ota2 pd pdb bias
 
 * TRIM CODE 16
 vtrimhigh trimhigh 0 {{vdd}}
@@ -571,8 +573,8 @@ rclk logichigh clk 1k
 """
 
 OTA_PINS = {
-    "ota1": "vcm ib_ota1 trim4 trim3 trim2 trim1 trim0 ota1",
-    "ota2": "vcm ib_ota2 ota2",
+    "ota1": "vcm ib_ota1 trim4 trim3 trim2 trim1 trim0 pd pdb ota1",
+    "ota2": "vcm ib_ota2 pd pdb ota2",
 }
 
 SWEEP_DECK = """* Lahmon blocks: {cell} in DC, {what}
@@ -628,7 +630,7 @@ rinn vinn0 vinn 50
 x1rc vinp vinn dac1p dac1n sum1p sum1n int1p int1n 0 int1_rc
 x1wires int1p int1n sum1p sum1n dac1p dac1n 0 integ1_wires
 xdac1 vdd 0 vrefp vrefn dac1p dac1n up upb dn dnb rz rzb dac_sw
-xota1 vdd 0 gate1p gate1n int1p int1n vcm ib_ota1 trim4 trim3 trim2 trim1 trim0 ota1
+xota1 vdd 0 gate1p gate1n int1p int1n vcm ib_ota1 trim4 trim3 trim2 trim1 trim0 pd pdb ota1
 vbreak1p gate1n sum1p dc 0 ac 0
 vbreak1n gate1p sum1n dc 0 ac 0 180
 
@@ -636,7 +638,7 @@ vbreak1n gate1p sum1n dc 0 ac 0 180
 x2rc int1p int1n dac2p dac2n sum2p sum2n int2p int2n 0 int2_rc
 x2wires int2p int2n sum2p sum2n dac2p dac2n 0 integ2_wires
 xdac2 vdd 0 vrefp vrefn dac2p dac2n up upb dn dnb rz rzb dac_sw
-xota2 vdd 0 gate2p gate2n int2p int2n vcm ib_ota2 ota2
+xota2 vdd 0 gate2p gate2n int2p int2n vcm ib_ota2 pd pdb ota2
 vbreak2p gate2n sum2p dc 0 ac 0
 vbreak2n gate2p sum2n dc 0 ac 0 180
 xcomp vdd 0 int2p int2n clk q qb comp
@@ -832,8 +834,9 @@ binn inns 0 v = {{vcm}} - v(test)/2
 rinp inps inp 5k
 rinn inns inn 5k
 
-xcomp vdd 0 inp inn clk q qb comp
-xlogic vdd 0 clk q up upb dn dnb rz rzb dout rzlogic
+xcomp vdd 0 inp inn clkc q qb comp
+xlogic vdd 0 clk q up upb dn dnb rz rzb dout pd clkc rzlogic
+rpd 0 pd 1k
 cdout dout 0 50f
 
 .control
@@ -863,7 +866,8 @@ vbits bits 0 {bits}
 eq qs 0 bits 0 {{vdd}}
 rq qs q 1k
 
-xlogic vdd 0 clk q up upb dn dnb rz rzb dout rzlogic
+xlogic vdd 0 clk q up upb dn dnb rz rzb dout pd clkc rzlogic
+rpd 0 pd 1k
 cdout dout 0 50f
 xsw1 vdd 0 vrefp vrefn dac1p dac1n up upb dn dnb rz rzb dac_sw
 xsw2 vdd 0 vrefp vrefn dac2p dac2n up upb dn dnb rz rzb dac_sw

@@ -24,6 +24,7 @@ DECK = """* Lahmon offset: integrator 1 in DC with both DACs in rz
 .include {netlist}
 .include {root}/spice/integ1.spice
 .include {root}/spice/integ2.spice
+.include {root}/spice/wires.spice
 
 .param supply={{vdd}}
 .param b4=1 b3=0 b2=0 b1=0 b0=0
@@ -33,7 +34,8 @@ vrefp vrefp 0 {{vrefp}}
 vrefn vrefn 0 {{vrefn}}
 iib vdd ibias 5u
 rib vdd ibias 10meg
-xbias vdd 0 ibias vrefp vrefn vcm ib_ota1 ib_ota2 bias
+rpd 0 pd 1k
+xbias vdd 0 ibias vrefp vrefn vcm ib_ota1 ib_ota2 pd pdb bias
 
 * INPUT SERVO
 * Integrator 1 inverts, so feeding its output to the input with positive gain closes a
@@ -66,8 +68,8 @@ rupb hi upb 1k
 rdn 0 dn 1k
 rdnb hi dnb 1k
 
-xint1 vdd 0 vinp vinn dac1p dac1n int1p int1n vcm ib_ota1 trim4 trim3 trim2 trim1 trim0 integ1
-xint2 vdd 0 int1p int1n dac2p dac2n int2p int2n vcm ib_ota2 integ2
+xint1 vdd 0 vinp vinn dac1p dac1n int1p int1n vcm ib_ota1 trim4 trim3 trim2 trim1 trim0 pd pdb integ1
+xint2 vdd 0 int1p int1n dac2p dac2n int2p int2n vcm ib_ota2 pd pdb integ2
 xdac1 vdd 0 vrefp vrefn dac1n dac1p up upb dn dnb rz rzb dac_sw
 xdac2 vdd 0 vrefp vrefn dac2p dac2n up upb dn dnb rz rzb dac_sw
 

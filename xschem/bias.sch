@@ -12,16 +12,18 @@ C {ipin.sym} -400 -320 0 0 {name=p5 lab=vrefn}
 C {opin.sym} -400 -300 0 0 {name=p6 lab=vcm}
 C {opin.sym} -400 -280 0 0 {name=p7 lab=ib_ota1}
 C {opin.sym} -400 -260 0 0 {name=p8 lab=ib_ota2}
+C {ipin.sym} -400 -240 0 0 {name=p9 lab=pd}
+C {opin.sym} -400 -220 0 0 {name=p10 lab=pdb}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN0 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=idiode}
 C {lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=idiode}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {host 5 uA in; L=2 for mirror match} -40 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MN1 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 C {lab_pin.sym} 220 -30 0 1 {name=l5 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 220 30 0 1 {name=l6 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 180 0 0 0 {name=l7 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 180 0 0 0 {name=l7 sig_type=std_logic lab=idiode}
 C {lab_pin.sym} 220 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MP0 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
 C {lab_pin.sym} 220 -170 0 1 {name=l9 sig_type=std_logic lab=pgate}
@@ -102,10 +104,46 @@ C {lab_pin.sym} 1360 30 0 0 {name=l9044 sig_type=std_logic lab=rcm8_1}
 C {lab_pin.sym} 1340 0 0 0 {name=l9045 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1400 0 0 0 {name=Rcm8_2 L=243.58 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 -30 0 0 {name=l9046 sig_type=std_logic lab=rcm8_1}
-C {lab_pin.sym} 1400 30 0 0 {name=l9047 sig_type=std_logic lab=vrefn}
+C {lab_pin.sym} 1400 30 0 0 {name=l9047 sig_type=std_logic lab=divider_low}
 C {lab_pin.sym} 1380 0 0 0 {name=l9048 sig_type=std_logic lab=vss}
 T {vcm = (vrefp+vrefn)/2: 16 equal 56.4k units (W 1.41, the int1_rc unit), 1.1 uA from the references} 800 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=Ccm model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -30 0 0 {name=l45 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1500 30 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {1 pF: holds vcm against CMFB kickback, 0.23 us with the divider} 1480 60 0 0 0.2 0.2 {}
+T {POWER-DOWN} 0 300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MSI L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {lab_pin.sym} 20 370 0 1 {name=l9101 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -20 400 0 0 {name=l9102 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 20 430 0 1 {name=l9103 sig_type=std_logic lab=idiode}
+C {lab_pin.sym} 20 400 0 1 {name=l9104 sig_type=std_logic lab=vss}
+T {pin switch: the host sees an open pin in power-down; 4/0.15 drops about 1 mV at 5 uA} -60 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MSD L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {lab_pin.sym} 220 370 0 1 {name=l9111 sig_type=std_logic lab=idiode}
+C {lab_pin.sym} 180 400 0 0 {name=l9112 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 220 430 0 1 {name=l9113 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 400 0 1 {name=l9114 sig_type=std_logic lab=vss}
+T {diode gate to vss} 160 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MSP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {lab_pin.sym} 420 370 0 1 {name=l9121 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 400 0 0 {name=l9122 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 420 430 0 1 {name=l9123 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 420 400 0 1 {name=l9124 sig_type=std_logic lab=vdd}
+T {mirror gate to vdd} 360 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MSV L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {lab_pin.sym} 620 370 0 1 {name=l9131 sig_type=std_logic lab=divider_low}
+C {lab_pin.sym} 580 400 0 0 {name=l9132 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 620 430 0 1 {name=l9133 sig_type=std_logic lab=vrefn}
+C {lab_pin.sym} 620 400 0 1 {name=l9134 sig_type=std_logic lab=vss}
+T {opens the divider; 4/0.15 is about 0.2 kOhm, 0.1 mV on vcm} 560 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MIN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {lab_pin.sym} 820 370 0 1 {name=l9141 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 780 400 0 0 {name=l9142 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 820 430 0 1 {name=l9143 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 400 0 1 {name=l9144 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=MIP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {lab_pin.sym} 1020 370 0 1 {name=l9151 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 400 0 0 {name=l9152 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1020 430 0 1 {name=l9153 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 1020 400 0 1 {name=l9154 sig_type=std_logic lab=vdd}
+T {pdb for the OTAs' pull-ups, a few fF} 800 450 0 0 0.2 0.2 {}

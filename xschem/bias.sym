@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 160 60 160 {}
-L 4 -60 -20 -60 160 {}
-L 4 60 -20 60 160 {}
+L 4 -60 200 60 200 {}
+L 4 -60 -20 -60 200 {}
+L 4 60 -20 60 200 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vdd dir=inout}
 L 7 -80 0 -60 0 {}
 T {vdd} -55 -6 0 0 0.15 0.15 {}
@@ -35,5 +35,11 @@ T {ib_ota1} -55 114 0 0 0.15 0.15 {}
 B 5 -82.5 137.5 -77.5 142.5 {name=ib_ota2 dir=out}
 L 7 -80 140 -60 140 {}
 T {ib_ota2} -55 134 0 0 0.15 0.15 {}
-T {@symname} -40 165 0 0 0.2 0.2 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=pd dir=in}
+L 7 -80 160 -60 160 {}
+T {pd} -55 154 0 0 0.15 0.15 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=pdb dir=out}
+L 7 -80 180 -60 180 {}
+T {pdb} -55 174 0 0 0.15 0.15 {}
+T {@symname} -40 205 0 0 0.2 0.2 {}
 T {@name} -40 -35 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 260 60 260 {}
-L 4 -60 -20 -60 260 {}
-L 4 60 -20 60 260 {}
+L 4 -60 300 60 300 {}
+L 4 -60 -20 -60 300 {}
+L 4 60 -20 60 300 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vdd dir=inout}
 L 7 -80 0 -60 0 {}
 T {vdd} -55 -6 0 0 0.15 0.15 {}
@@ -50,5 +50,11 @@ T {trim1} -55 214 0 0 0.15 0.15 {}
 B 5 -82.5 237.5 -77.5 242.5 {name=trim0 dir=in}
 L 7 -80 240 -60 240 {}
 T {trim0} -55 234 0 0 0.15 0.15 {}
-T {@symname} -40 265 0 0 0.2 0.2 {}
+B 5 -82.5 257.5 -77.5 262.5 {name=pd dir=in}
+L 7 -80 260 -60 260 {}
+T {pd} -55 254 0 0 0.15 0.15 {}
+B 5 -82.5 277.5 -77.5 282.5 {name=pdb dir=in}
+L 7 -80 280 -60 280 {}
+T {pdb} -55 274 0 0 0.15 0.15 {}
+T {@symname} -40 305 0 0 0.2 0.2 {}
 T {@name} -40 -35 0 0 0.2 0.2 {}

@@ -16,6 +16,8 @@ C {opin.sym} -400 -520 0 0 {name=p5 lab=outp}
 C {opin.sym} -400 -500 0 0 {name=p6 lab=outn}
 C {ipin.sym} -400 -480 0 0 {name=p7 lab=vcm}
 C {ipin.sym} -400 -460 0 0 {name=p8 lab=ibias}
+C {ipin.sym} -400 -440 0 0 {name=p90 lab=pd}
+C {ipin.sym} -400 -420 0 0 {name=p91 lab=pdb}
 T {ibias diode W/L 40/8 in one device} -40 -130 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB L=8 W=40 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=ibias}
@@ -271,3 +273,46 @@ C {lab_pin.sym} 2420 1070 0 1 {name=l132 sig_type=std_logic lab=cm_error}
 C {lab_pin.sym} 2380 1100 0 0 {name=l133 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 2420 1130 0 1 {name=l134 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 1100 0 1 {name=l135 sig_type=std_logic lab=vss}
+T {POWER-DOWN: every mirror gate to its off rail, first stage and outputs held, so the wake-up starts from one state} 0 1330 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1430 0 0 {name=MXI L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {lab_pin.sym} 20 1400 0 1 {name=l9500 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -20 1430 0 0 {name=l9501 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 20 1460 0 1 {name=l9502 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1430 0 1 {name=l9503 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1430 0 0 {name=MXT L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {lab_pin.sym} 220 1400 0 1 {name=l9510 sig_type=std_logic lab=cm_gate}
+C {lab_pin.sym} 180 1430 0 0 {name=l9511 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 220 1460 0 1 {name=l9512 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 1430 0 1 {name=l9513 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1430 0 0 {name=MXOP L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {lab_pin.sym} 420 1400 0 1 {name=l9520 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 380 1430 0 0 {name=l9521 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 420 1460 0 1 {name=l9522 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 1430 0 1 {name=l9523 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1430 0 0 {name=MXON L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {lab_pin.sym} 620 1400 0 1 {name=l9530 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 580 1430 0 0 {name=l9531 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 620 1460 0 1 {name=l9532 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 1430 0 1 {name=l9533 sig_type=std_logic lab=vss}
+T {NMOS 0.42/0.15: static pulls, least junction on the nodes} 0 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1630 0 0 {name=MXL L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {lab_pin.sym} 20 1600 0 1 {name=l9540 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 1630 0 0 {name=l9541 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 20 1660 0 1 {name=l9542 sig_type=std_logic lab=load_bias}
+C {lab_pin.sym} 20 1630 0 1 {name=l9543 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1630 0 0 {name=MXE L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {lab_pin.sym} 220 1600 0 1 {name=l9550 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 180 1630 0 0 {name=l9551 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 220 1660 0 1 {name=l9552 sig_type=std_logic lab=cm_error}
+C {lab_pin.sym} 220 1630 0 1 {name=l9553 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1630 0 0 {name=MXFP L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {lab_pin.sym} 420 1600 0 1 {name=l9560 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 1630 0 0 {name=l9561 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 420 1660 0 1 {name=l9562 sig_type=std_logic lab=first_p}
+C {lab_pin.sym} 420 1630 0 1 {name=l9563 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1630 0 0 {name=MXFN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {lab_pin.sym} 620 1600 0 1 {name=l9570 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 580 1630 0 0 {name=l9571 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 620 1660 0 1 {name=l9572 sig_type=std_logic lab=first_n}
+C {lab_pin.sym} 620 1630 0 1 {name=l9573 sig_type=std_logic lab=vdd}
+T {PMOS 0.42/0.15, the same} 0 1680 0 0 0.2 0.2 {}

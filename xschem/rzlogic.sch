@@ -15,6 +15,8 @@ C {opin.sym} -600 -190 0 0 {name=p_dnb lab=dnb}
 C {opin.sym} -600 -160 0 0 {name=p_rz lab=rz}
 C {opin.sym} -600 -130 0 0 {name=p_rzb lab=rzb}
 C {opin.sym} -600 -100 0 0 {name=p_dout lab=dout}
+C {ipin.sym} -600 -70 0 0 {name=p_pd lab=pd}
+C {opin.sym} -600 -40 0 0 {name=p_clkc lab=clkc}
 T {CLOCK BUFFER} -340 -150 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 -60 0 0 {name=MN1
 W=1
@@ -28,9 +30,9 @@ C {lab_pin.sym} -320 -60 0 0 {name=l1 sig_type=std_logic lab=clk}
 C {lab_pin.sym} -280 -90 0 1 {name=l2 sig_type=std_logic lab=ckb}
 C {lab_pin.sym} -280 -30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 -60 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {W/L 1/0.15 and 2/0.15: sharpens the 1 ns clk edge} -225 -30 0 0 0.2 0.2 {}
+T {W/L 1/0.15 and 2x4/0.15 NOR with pd: sharpens the 1 ns clk edge and holds the pulse path in its rz phase while pd is high} -225 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 120 -60 0 0 {name=MP1
-W=2
+W=4
 L=0.15
 nf=1
 mult=1
@@ -38,7 +40,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 100 -60 0 0 {name=l5 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 140 -90 0 1 {name=l6 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 140 -90 0 1 {name=l6 sig_type=std_logic lab=clk_nor}
 C {lab_pin.sym} 140 -30 0 1 {name=l7 sig_type=std_logic lab=ckb}
 C {lab_pin.sym} 140 -60 0 1 {name=l8 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 540 -60 0 0 {name=MN2
@@ -668,9 +670,9 @@ C {lab_pin.sym} -320 2980 0 0 {name=l209 sig_type=std_logic lab=qsb}
 C {lab_pin.sym} -280 2950 0 1 {name=l210 sig_type=std_logic lab=dout}
 C {lab_pin.sym} -280 3010 0 1 {name=l211 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 2980 0 1 {name=l212 sig_type=std_logic lab=vss}
-T {W/L 1/0.15 and 2/0.15: 50 fF load} -225 3010 0 0 0.2 0.2 {}
+T {W/L 1/0.15 and 2x4/0.15 NOR with pd: 50 fF load, low in power-down} -225 3010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 120 2980 0 0 {name=MP21
-W=2
+W=4
 L=0.15
 nf=1
 mult=1
@@ -678,6 +680,154 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 100 2980 0 0 {name=l213 sig_type=std_logic lab=qsb}
-C {lab_pin.sym} 140 2950 0 1 {name=l214 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 140 2950 0 1 {name=l214 sig_type=std_logic lab=dout_nor}
 C {lab_pin.sym} 140 3010 0 1 {name=l215 sig_type=std_logic lab=dout}
 C {lab_pin.sym} 140 2980 0 1 {name=l216 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -300 60 0 0 {name=MN1b
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} -320 60 0 0 {name=l901 sig_type=std_logic lab=pd}
+C {lab_pin.sym} -280 30 0 1 {name=l902 sig_type=std_logic lab=ckb}
+C {lab_pin.sym} -280 90 0 1 {name=l903 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -280 60 0 1 {name=l904 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 320 -60 0 0 {name=MP1b
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 300 -60 0 0 {name=l905 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 340 -90 0 1 {name=l906 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 -30 0 1 {name=l907 sig_type=std_logic lab=clk_nor}
+C {lab_pin.sym} 340 -60 0 1 {name=l908 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -300 3100 0 0 {name=MN21b
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} -320 3100 0 0 {name=l911 sig_type=std_logic lab=pd}
+C {lab_pin.sym} -280 3070 0 1 {name=l912 sig_type=std_logic lab=dout}
+C {lab_pin.sym} -280 3130 0 1 {name=l913 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -280 3100 0 1 {name=l914 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 320 2980 0 0 {name=MP21b
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 300 2980 0 0 {name=l915 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 340 2950 0 1 {name=l916 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 3010 0 1 {name=l917 sig_type=std_logic lab=dout_nor}
+C {lab_pin.sym} 340 2980 0 1 {name=l918 sig_type=std_logic lab=vdd}
+T {COMPARATOR CLOCK} -340 3290 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 3400 0 0 {name=MNP
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} -320 3400 0 0 {name=l921 sig_type=std_logic lab=pd}
+C {lab_pin.sym} -280 3370 0 1 {name=l922 sig_type=std_logic lab=pd_n}
+C {lab_pin.sym} -280 3430 0 1 {name=l923 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -280 3400 0 1 {name=l924 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 120 3400 0 0 {name=MPP
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 100 3400 0 0 {name=l925 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 140 3370 0 1 {name=l926 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 140 3430 0 1 {name=l927 sig_type=std_logic lab=pd_n}
+C {lab_pin.sym} 140 3400 0 1 {name=l928 sig_type=std_logic lab=vdd}
+T {W/L 0.42/0.15 and 0.84/0.15: static} -225 3450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 3600 0 0 {name=MNC1
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} -320 3600 0 0 {name=l931 sig_type=std_logic lab=clk}
+C {lab_pin.sym} -280 3570 0 1 {name=l932 sig_type=std_logic lab=clkc_n}
+C {lab_pin.sym} -280 3630 0 1 {name=l933 sig_type=std_logic lab=nand_mid}
+C {lab_pin.sym} -280 3600 0 1 {name=l934 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -300 3700 0 0 {name=MNC2
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} -320 3700 0 0 {name=l935 sig_type=std_logic lab=pd_n}
+C {lab_pin.sym} -280 3670 0 1 {name=l936 sig_type=std_logic lab=nand_mid}
+C {lab_pin.sym} -280 3730 0 1 {name=l937 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -280 3700 0 1 {name=l938 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 120 3600 0 0 {name=MPC1
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 100 3600 0 0 {name=l941 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 140 3570 0 1 {name=l942 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 140 3630 0 1 {name=l943 sig_type=std_logic lab=clkc_n}
+C {lab_pin.sym} 140 3600 0 1 {name=l944 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 320 3600 0 0 {name=MPC2
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 300 3600 0 0 {name=l945 sig_type=std_logic lab=pd_n}
+C {lab_pin.sym} 340 3570 0 1 {name=l946 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 3630 0 1 {name=l947 sig_type=std_logic lab=clkc_n}
+C {lab_pin.sym} 340 3600 0 1 {name=l948 sig_type=std_logic lab=vdd}
+T {W/L 2/0.15 NAND with pd_n: clk gated at the head, so the comparator stays in reset while pd is high} -225 3750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 3900 0 0 {name=MNC3
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} -320 3900 0 0 {name=l951 sig_type=std_logic lab=clkc_n}
+C {lab_pin.sym} -280 3870 0 1 {name=l952 sig_type=std_logic lab=clkc}
+C {lab_pin.sym} -280 3930 0 1 {name=l953 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -280 3900 0 1 {name=l954 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 120 3900 0 0 {name=MPC3
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 100 3900 0 0 {name=l955 sig_type=std_logic lab=clkc_n}
+C {lab_pin.sym} 140 3870 0 1 {name=l956 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 140 3930 0 1 {name=l957 sig_type=std_logic lab=clkc}
+C {lab_pin.sym} 140 3900 0 1 {name=l958 sig_type=std_logic lab=vdd}
+T {W/L 1/0.15 and 2/0.15: the StrongARM's tail and four precharge gates} -225 3950 0 0 0.2 0.2 {}

@@ -7,9 +7,9 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -100 80 100 {}
+B 4 -80 -100 80 120 {}
 T {@symname} -40 -125 0 0 0.3 0.3 {}
-T {@name} -40 105 0 0 0.2 0.2 {}
+T {@name} -40 125 0 0 0.2 0.2 {}
 L 7 100 -80 80 -80 {}
 B 5 97.5 -82.5 102.5 -77.5 {name=vdd dir=inout}
 T {vdd} 75 -86 0 1 0.2 0.2 {}
@@ -43,3 +43,9 @@ T {rzb} 75 54 0 1 0.2 0.2 {}
 L 7 100 80 80 80 {}
 B 5 97.5 77.5 102.5 82.5 {name=dout dir=out}
 T {dout} 75 74 0 1 0.2 0.2 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=pd dir=in}
+L 7 -100 -40 -80 -40 {}
+T {pd} -75 -46 0 0 0.2 0.2 {}
+B 5 97.5 97.5 102.5 102.5 {name=clkc dir=out}
+L 7 80 100 100 100 {}
+T {clkc} 75 94 0 1 0.2 0.2 {}
