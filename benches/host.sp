@@ -27,7 +27,9 @@ vrefp refp_host 0 pwl(0 0 {tramp} {vrefp})
 rrefp refp_host vrefp 10
 vrefn refn_host 0 pwl(0 0 {tramp} {vrefn})
 rrefn refn_host vrefn 10
-iib vdd ibias pwl(0 0 {tramp} {bias_current})
+* The host's current source loses its current as its output nears vdd, as a PMOS mirror does,
+* because in power-down the pin is open.
+bib vdd ibias i = {bias_current} * min(time / {tramp}, 1) * (1 - exp(-(v(vdd) - v(ibias)) / 0.05))
 rib vdd ibias 10meg
 
 * CLOCK AND TRIM CODE 16

@@ -15,7 +15,7 @@ rinn inn_host vinn 100
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(dout) v(sup) v(refp_host) v(refn_host) v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n) v(vdd) v(vrefp) v(vrefn) i(vsup) i(vrefp) i(vrefn)
+save v(clk) v(dout) v(sup) v(refp_host) v(refn_host) v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n) v(vdd) v(vrefp) v(vrefn) i(vsup) i(vrefp) i(vrefn) v(xdut.up) v(xdut.dn)
 tran 5n 145.5u 0 10n
 linearize
 let clk = v(clk)
@@ -25,7 +25,9 @@ let int1n = v(xdut.int1n)
 let int2p = v(xdut.int2p)
 let int2n = v(xdut.int2n)
 let psum = -(v(sup)*i(vsup) + v(refp_host)*i(vrefp) + v(refn_host)*i(vrefn))
-wrdata mod.txt clk dout int1p int1n int2p int2n psum
+let up = v(xdut.up)
+let dn = v(xdut.dn)
+wrdata mod.txt clk dout int1p int1n int2p int2n psum up dn
 echo "vin_fs = $&vin_fs" > params.txt
 echo "vdd = $&supply" >> params.txt
 echo "fclk = 2e6" >> params.txt

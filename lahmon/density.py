@@ -12,10 +12,11 @@ from lahmon import wrdata
 TRACE = "mod.txt"
 PARAMS = "params.txt"
 
-DC_COLUMNS = ("time", "clk", "dout", "int1p", "int1n", "int2p", "int2n", "psum")
+DC_COLUMNS = ("time", "clk", "dout", "int1p", "int1n", "int2p", "int2n", "psum", "up", "dn")
 DC_PARAMS = ("vin_fs", "vdd", "fclk", "t_first", "n_skip", "n_count")
 
 SAMPLE_PHASE = 0.25  # periods after the rising edge
+PULSE_PHASE = 0.75  # the middle of the DAC pulse that follows
 EDGE_TOLERANCE = 0.05  # periods
 LARGEST_STEP = 0.05  # periods
 LOGIC_MARGIN = 0.25  # of vdd, from each rail
@@ -148,6 +149,16 @@ def decisions(run):
     return edges, (level > 0.5 * vdd).astype(int)
 
 
+def pulse_mismatches(run, edges, bits):
+    """Clocks at which dout differs from the polarity of the DAC pulse that follows."""
+    trace, vdd = run.trace, run.params["vdd"]
+    middle = np.asarray(edges) + PULSE_PHASE * run.period
+    up = np.interp(middle, trace["time"], trace["up"]) > 0.5 * vdd
+    dn = np.interp(middle, trace["time"], trace["dn"]) > 0.5 * vdd
+    bits = np.asarray(bits) == 1
+    return int(np.sum((up != bits) | (dn != ~bits)))
+
+
 # FIGURES
 
 def _inside(run):
@@ -188,30 +199,12 @@ def settle_time(ends, means, final, band=SETTLE_BAND):
     return ends[last]
 
 
-def measure(folder):
-    return dc_figures(load(folder))
-
-
-def dc_figures(run):
-    trace, params = run.trace, run.params
-    _, bits = decisions(run)
-
-    ones = int(bits.sum())
-    density = ones / run.count
-    figures = {
-        "density_err_pct": ((2 * density - 1) - params["vin_fs"]) * 100,
-        "ones": ones,
-    }
-
-    power = window_mean(run, trace["psum"])
-    if power <= 0:
-        raise MeasureError(f"mean psum over the counted window is {power:.3g} W, not a power drawn")
-    figures["power_mw"] = power * 1e3
-
+def settling(run):
+    """Time at which both integrators' output common modes have settled."""
     # The common mode is averaged over each clock period, so kickback at the clock edges is not taken
     # for settling. The final value is the window's mean, so a common mode still moving in the window's
     # second half has none, and is taken as never settling.
-    time = trace["time"]
+    trace = run.trace
     latest = np.mean(run.window)
     settled = []
     for integrator in ("int1", "int2"):
@@ -226,8 +219,33 @@ def dc_figures(run):
             raise MeasureError(
                 f"{integrator} common mode never settles: it leaves {SETTLE_BAND * 1e3:g} mV of {final:.4g} V "
                 f"until {settled[-1]:.4g} s, past the middle of the counted window")
-    figures["startup_us"] = max(settled) * 1e6
+    return max(settled)
 
+
+def measure(folder):
+    return dc_figures(load(folder))
+
+
+def dc_figures(run):
+    trace, params = run.trace, run.params
+    edges, bits = decisions(run)
+
+    ones = int(bits.sum())
+    density = ones / run.count
+    figures = {
+        "density_err_pct": ((2 * density - 1) - params["vin_fs"]) * 100,
+        "ones": ones,
+        "dout_mismatch": pulse_mismatches(run, edges, bits),
+    }
+
+    power = window_mean(run, trace["psum"])
+    if power <= 0:
+        raise MeasureError(f"mean psum over the counted window is {power:.3g} W, not a power drawn")
+    figures["power_mw"] = power * 1e3
+
+    figures["startup_us"] = settling(run) * 1e6
+
+    time = trace["time"]
     inside = _inside(run)
     for integrator in ("int1", "int2"):
         differential = trace[integrator + "p"] - trace[integrator + "n"]

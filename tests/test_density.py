@@ -20,7 +20,7 @@ FIRST_EDGE = 250  # grid steps, half a period off the clock
 DOUT_DELAY = 4  # grid steps, 20 ns
 T_FIRST = FIRST_EDGE * STEP
 PERIOD = PER_CLOCK * STEP
-COLUMNS = ("time", "clk", "dout", "int1p", "int1n", "int2p", "int2n", "psum")
+COLUMNS = ("time", "clk", "dout", "int1p", "int1n", "int2p", "int2n", "psum", "up", "dn")
 
 
 # SYNTHETIC RUNS
@@ -30,7 +30,7 @@ def ramp(settle, level=0.9):
 
 
 def write_run(folder, bits, vin_fs=0.3, n_skip=32, n_count=256, common1=None, common2=None,
-              diff1=None, diff2=None, power=None, params=None):
+              diff1=None, diff2=None, power=None, params=None, pulses=None):
     """Write mod.txt and params.txt as the mod benches do, one decision in bits per clock edge."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -49,8 +49,17 @@ def write_run(folder, bits, vin_fs=0.3, n_skip=32, n_count=256, common1=None, co
     diff1 = (diff1 or (lambda t: 0.2 * np.sin(2 * np.pi * 7812.5 * t)))(time)
     diff2 = (diff2 or (lambda t: 0.3 * np.cos(2 * np.pi * 7812.5 * t)))(time)
     psum = (power or (lambda t: np.full_like(t, 0.8e-3)))(time)
+
+    # DAC pulses in the low half after each edge, up for a one; pulses overrides the polarity
+    pulse_bits = bits if pulses is None else np.asarray(pulses)
+    cycle = (index - FIRST_EDGE) // PER_CLOCK
+    low = (index - FIRST_EDGE) % PER_CLOCK >= PER_CLOCK // 2
+    valid = low & (cycle >= 0) & (cycle < len(bits))
+    level = pulse_bits[np.clip(cycle, 0, len(bits) - 1)]
+    up = np.where(valid & (level == 1), VDD, 0.0)
+    dn = np.where(valid & (level == 0), VDD, 0.0)
     table = np.column_stack((time, clk, dout, common1 + diff1 / 2, common1 - diff1 / 2,
-                             common2 + diff2 / 2, common2 - diff2 / 2, psum))
+                             common2 + diff2 / 2, common2 - diff2 / 2, psum, up, dn))
     with open(folder / "mod.txt", "w") as handle:
         handle.write(" " + "".join(f"{name:<16}" for name in COLUMNS) + "\n")
         np.savetxt(handle, table, fmt="% .8e", delimiter=" ")
@@ -358,7 +367,7 @@ def test_post_prints_figures(tmp_path):
     result = post("lahmon.density", write_run(tmp_path, known_bits(180)))
     assert result.returncode == 0, result.stderr
     figures = figures_printed(result.stdout)
-    assert set(figures) == {"density_err_pct", "ones", "power_mw", "startup_us", "int1_peak_v", "int2_peak_v",
+    assert set(figures) == {"density_err_pct", "ones", "dout_mismatch", "power_mw", "startup_us", "int1_peak_v", "int2_peak_v",
                             "int1_first_v"}
     assert figures["ones"] == 180
     assert figures["density_err_pct"] == pytest.approx(10.625, abs=1e-4)
@@ -458,3 +467,36 @@ def test_sim_old_run_ignored(tmp_path):
 def test_sim_without_signoff(tmp_path):
     with pytest.raises(sim.SimError, match="cannot start"):
         sim.main([str(tmp_path / "no-such-command")], tmp_path)
+
+
+# DOUT AGAINST THE DAC PULSE
+
+def test_dout_matches_pulses(tmp_path):
+    bits = known_bits(150)
+    figures = density.measure(write_run(tmp_path, bits))
+    assert figures["dout_mismatch"] == 0
+
+
+def test_dout_mismatch_counts_flipped_pulses(tmp_path):
+    bits = known_bits(150)
+    pulses = bits.copy()
+    for k in (40, 41, 200):
+        pulses[k] = 1 - pulses[k]
+    pulses[10] = 1 - pulses[10]  # before the counted window
+    figures = density.measure(write_run(tmp_path, bits, pulses=pulses))
+    assert figures["dout_mismatch"] == 3
+
+
+def test_dout_mismatch_inverted_pulses_count_every_clock(tmp_path):
+    bits = known_bits(150)
+    figures = density.measure(write_run(tmp_path, bits, pulses=1 - bits))
+    assert figures["dout_mismatch"] == 256
+
+
+def test_dout_mismatch_without_pulse_columns_fails(tmp_path):
+    folder = write_run(tmp_path, known_bits(150))
+    lines = (folder / "mod.txt").read_text().splitlines()
+    kept = [" ".join(line.split()[:-2]) for line in lines]
+    (folder / "mod.txt").write_text("\n".join(kept) + "\n")
+    with pytest.raises(MeasureError, match="no column up, dn"):
+        density.measure(folder)
