@@ -124,12 +124,12 @@ C {lab_pin.sym} 180 400 0 0 {name=l9112 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 220 430 0 1 {name=l9113 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 400 0 1 {name=l9114 sig_type=std_logic lab=vss}
 T {diode gate to vss} 160 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MSP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MSP L=0.18 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
 C {lab_pin.sym} 420 370 0 1 {name=l9121 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 400 0 0 {name=l9122 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 420 430 0 1 {name=l9123 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 420 400 0 1 {name=l9124 sig_type=std_logic lab=vdd}
-T {mirror gate to vdd} 360 450 0 0 0.2 0.2 {}
+T {mirror gate to vdd; L 0.18 leaks 40 times less than 0.15 into pgate} 360 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MSV L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 C {lab_pin.sym} 620 370 0 1 {name=l9131 sig_type=std_logic lab=divider_low}
 C {lab_pin.sym} 580 400 0 0 {name=l9132 sig_type=std_logic lab=pdb}

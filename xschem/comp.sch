@@ -164,10 +164,10 @@ C {lab_pin.sym} -320 740 0 0 {name=l45 sig_type=std_logic lab=ol}
 C {lab_pin.sym} -280 710 0 1 {name=l46 sig_type=std_logic lab=olb}
 C {lab_pin.sym} -280 770 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 740 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {W/L 0.42/0.15 and 0.84/0.15: equal loads on both latch nodes whatever the SR state} -225 770 0 0 0.2 0.2 {}
+T {W/L 0.42/0.15 and 0.84/0.18: equal loads on both latch nodes whatever the SR state} -225 770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 120 740 0 0 {name=MP11
 W=0.84
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -191,7 +191,7 @@ C {lab_pin.sym} 560 770 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 560 740 0 1 {name=l56 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 960 740 0 0 {name=MP12
 W=0.84
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -215,7 +215,7 @@ C {lab_pin.sym} -280 930 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 900 0 1 {name=l64 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 120 900 0 0 {name=MP13
 W=0.84
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -239,7 +239,7 @@ C {lab_pin.sym} 560 930 0 1 {name=l71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 560 900 0 1 {name=l72 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 960 900 0 0 {name=MP14
 W=0.84
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -276,7 +276,7 @@ C {lab_pin.sym} 140 1090 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 140 1060 0 1 {name=l84 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 540 1060 0 0 {name=MP15a
 W=0.84
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -288,7 +288,7 @@ C {lab_pin.sym} 560 1090 0 1 {name=l87 sig_type=std_logic lab=q}
 C {lab_pin.sym} 560 1060 0 1 {name=l88 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 960 1060 0 0 {name=MP15b
 W=0.84
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -324,7 +324,7 @@ C {lab_pin.sym} 140 1250 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 140 1220 0 1 {name=l100 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 540 1220 0 0 {name=MP16a
 W=0.84
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -336,7 +336,7 @@ C {lab_pin.sym} 560 1250 0 1 {name=l103 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 560 1220 0 1 {name=l104 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 960 1220 0 0 {name=MP16b
 W=0.84
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -346,3 +346,4 @@ C {lab_pin.sym} 940 1220 0 0 {name=l105 sig_type=std_logic lab=q}
 C {lab_pin.sym} 980 1190 0 1 {name=l106 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 1250 0 1 {name=l107 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 980 1220 0 1 {name=l108 sig_type=std_logic lab=vdd}
+T {Latch and buffer PMOS at L 0.18 for their leakage in power-down, when the 0.15 um device leaks 57 nA/um at ff and 85 C} 0 -400 0 0 0.25 0.25 {}

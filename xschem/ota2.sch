@@ -295,24 +295,24 @@ C {lab_pin.sym} 580 1430 0 0 {name=l9531 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 620 1460 0 1 {name=l9532 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 1430 0 1 {name=l9533 sig_type=std_logic lab=vss}
 T {NMOS 0.42/0.15: static pulls, least junction on the nodes} 0 1480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1630 0 0 {name=MXL L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1630 0 0 {name=MXL L=0.18 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
 C {lab_pin.sym} 20 1600 0 1 {name=l9540 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 1630 0 0 {name=l9541 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 20 1660 0 1 {name=l9542 sig_type=std_logic lab=load_bias}
 C {lab_pin.sym} 20 1630 0 1 {name=l9543 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1630 0 0 {name=MXE L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1630 0 0 {name=MXE L=0.18 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
 C {lab_pin.sym} 220 1600 0 1 {name=l9550 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 180 1630 0 0 {name=l9551 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 220 1660 0 1 {name=l9552 sig_type=std_logic lab=cm_error}
 C {lab_pin.sym} 220 1630 0 1 {name=l9553 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1630 0 0 {name=MXFP L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1630 0 0 {name=MXFP L=0.18 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
 C {lab_pin.sym} 420 1600 0 1 {name=l9560 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 1630 0 0 {name=l9561 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 420 1660 0 1 {name=l9562 sig_type=std_logic lab=first_p}
 C {lab_pin.sym} 420 1630 0 1 {name=l9563 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1630 0 0 {name=MXFN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1630 0 0 {name=MXFN L=0.18 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
 C {lab_pin.sym} 620 1600 0 1 {name=l9570 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 1630 0 0 {name=l9571 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 620 1660 0 1 {name=l9572 sig_type=std_logic lab=first_n}
 C {lab_pin.sym} 620 1630 0 1 {name=l9573 sig_type=std_logic lab=vdd}
-T {PMOS 0.42/0.15, the same} 0 1680 0 0 0.2 0.2 {}
+T {PMOS 0.42/0.18: a 0.15 um pfet_01v8 leaks 24 nA here at ff and 85 C, into the nodes it must leave alone} 0 1680 0 0 0.2 0.2 {}

@@ -30,10 +30,10 @@ C {lab_pin.sym} -320 -60 0 0 {name=l1 sig_type=std_logic lab=clk}
 C {lab_pin.sym} -280 -90 0 1 {name=l2 sig_type=std_logic lab=ckb}
 C {lab_pin.sym} -280 -30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 -60 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {W/L 1/0.15 and 2x4/0.15 NOR with pd: sharpens the 1 ns clk edge and holds the pulse path in its rz phase while pd is high} -225 -30 0 0 0.2 0.2 {}
+T {W/L 1/0.15 and 2x4/0.18 NOR with pd: sharpens the 1 ns clk edge and holds the pulse path in its rz phase while pd is high} -225 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 120 -60 0 0 {name=MP1
 W=4
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -57,7 +57,7 @@ C {lab_pin.sym} 560 -30 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 560 -60 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 960 -60 0 0 {name=MP2
 W=2
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -80,10 +80,10 @@ C {lab_pin.sym} -320 260 0 0 {name=l17 sig_type=std_logic lab=ckb}
 C {lab_pin.sym} -280 230 0 1 {name=l18 sig_type=std_logic lab=ckd1}
 C {lab_pin.sym} -280 290 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 260 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {W/L 0.42/0.15 and 0.84/0.15: four inverters, so the pulse ends as late after the rising edge as it starts after the falling one} -225 290 0 0 0.2 0.2 {}
+T {W/L 0.42/0.15 and 0.84/0.18: four inverters, so the pulse ends as late after the rising edge as it starts after the falling one} -225 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 120 260 0 0 {name=MP3
 W=0.84
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -107,7 +107,7 @@ C {lab_pin.sym} 560 290 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 560 260 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 960 260 0 0 {name=MP4
 W=0.84
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -131,7 +131,7 @@ C {lab_pin.sym} -280 450 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 420 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 120 420 0 0 {name=MP5
 W=0.84
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -155,7 +155,7 @@ C {lab_pin.sym} 560 450 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 560 420 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 960 420 0 0 {name=MP6
 W=2
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -180,7 +180,7 @@ C {lab_pin.sym} -280 580 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {W/L 0.42/0.15: the latch opens only after the pulse gates have closed} -225 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 120 580 0 0 {name=MP7
 W=0.84
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -206,7 +206,7 @@ C {lab_pin.sym} -280 900 0 1 {name=l60 sig_type=std_logic lab=vss}
 T {W/L 0.42/0.15: transparent while clk is high} -225 930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 120 900 0 0 {name=MP8
 W=0.84
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -228,10 +228,10 @@ C {lab_pin.sym} 520 900 0 0 {name=l65 sig_type=std_logic lab=x}
 C {lab_pin.sym} 560 870 0 1 {name=l66 sig_type=std_logic lab=qsb}
 C {lab_pin.sym} 560 930 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 560 900 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {W/L 0.84/0.15 and 1.68/0.15: drives a NAND3 and dout} 615 930 0 0 0.2 0.2 {}
+T {W/L 0.84/0.15 and 1.68/0.18: drives a NAND3 and dout} 615 930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 900 0 0 {name=MP9
 W=1.68
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -255,7 +255,7 @@ C {lab_pin.sym} -280 1090 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 1060 0 1 {name=l76 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 120 1060 0 0 {name=MP10
 W=1.68
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -280,7 +280,7 @@ C {lab_pin.sym} 560 1060 0 1 {name=l84 sig_type=std_logic lab=vss}
 T {W/L 0.42/0.15: weak hold path} 615 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 1060 0 0 {name=MP11
 W=0.42
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -303,7 +303,7 @@ C {lab_pin.sym} -320 1380 0 0 {name=l89 sig_type=std_logic lab=ck}
 C {lab_pin.sym} -280 1350 0 1 {name=l90 sig_type=std_logic lab=zn}
 C {lab_pin.sym} -280 1410 0 1 {name=l91 sig_type=std_logic lab=12_s1}
 C {lab_pin.sym} -280 1380 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {W/L 1.5/0.15 stack, 1/0.15 PMOS: rz waits for both pulse TGs to be off (upb and dnb high)} -225 1410 0 0 0.2 0.2 {}
+T {W/L 1.5/0.15 stack, 1/0.18 PMOS: rz waits for both pulse TGs to be off (upb and dnb high)} -225 1410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 120 1380 0 0 {name=MN12b
 W=1.5
 L=0.15
@@ -330,7 +330,7 @@ C {lab_pin.sym} 560 1410 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 560 1380 0 1 {name=l100 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 960 1380 0 0 {name=MP12a
 W=1
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -342,7 +342,7 @@ C {lab_pin.sym} 980 1410 0 1 {name=l103 sig_type=std_logic lab=zn}
 C {lab_pin.sym} 980 1380 0 1 {name=l104 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} -300 1540 0 0 {name=MP12b
 W=1
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -354,7 +354,7 @@ C {lab_pin.sym} -280 1570 0 1 {name=l107 sig_type=std_logic lab=zn}
 C {lab_pin.sym} -280 1540 0 1 {name=l108 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 120 1540 0 0 {name=MP12c
 W=1
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -376,10 +376,10 @@ C {lab_pin.sym} 520 1540 0 0 {name=l113 sig_type=std_logic lab=zn}
 C {lab_pin.sym} 560 1510 0 1 {name=l114 sig_type=std_logic lab=rz}
 C {lab_pin.sym} 560 1570 0 1 {name=l115 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 560 1540 0 1 {name=l116 sig_type=std_logic lab=vss}
-T {W/L 1/0.15 and 2/0.15: drives two rz NMOS} 615 1570 0 0 0.2 0.2 {}
+T {W/L 1/0.15 and 2/0.18: drives two rz NMOS} 615 1570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 1540 0 0 {name=MP13
 W=2
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -403,7 +403,7 @@ C {lab_pin.sym} -280 1730 0 1 {name=l123 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 1700 0 1 {name=l124 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 120 1700 0 0 {name=MP14
 W=2
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -426,7 +426,7 @@ C {lab_pin.sym} -320 2020 0 0 {name=l129 sig_type=std_logic lab=ckbd}
 C {lab_pin.sym} -280 1990 0 1 {name=l130 sig_type=std_logic lab=upn}
 C {lab_pin.sym} -280 2050 0 1 {name=l131 sig_type=std_logic lab=15_s1}
 C {lab_pin.sym} -280 2020 0 1 {name=l132 sig_type=std_logic lab=vss}
-T {W/L 1.5/0.15 stack, 1/0.15 PMOS: pulses wait for the rz TG to be off (rzb high)} -225 2050 0 0 0.2 0.2 {}
+T {W/L 1.5/0.15 stack, 1/0.18 PMOS: pulses wait for the rz TG to be off (rzb high)} -225 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 120 2020 0 0 {name=MN15b
 W=1.5
 L=0.15
@@ -453,7 +453,7 @@ C {lab_pin.sym} 560 2050 0 1 {name=l139 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 560 2020 0 1 {name=l140 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 960 2020 0 0 {name=MP15a
 W=1
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -465,7 +465,7 @@ C {lab_pin.sym} 980 2050 0 1 {name=l143 sig_type=std_logic lab=upn}
 C {lab_pin.sym} 980 2020 0 1 {name=l144 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} -300 2180 0 0 {name=MP15b
 W=1
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -477,7 +477,7 @@ C {lab_pin.sym} -280 2210 0 1 {name=l147 sig_type=std_logic lab=upn}
 C {lab_pin.sym} -280 2180 0 1 {name=l148 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 120 2180 0 0 {name=MP15c
 W=1
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -499,10 +499,10 @@ C {lab_pin.sym} 520 2180 0 0 {name=l153 sig_type=std_logic lab=upn}
 C {lab_pin.sym} 560 2150 0 1 {name=l154 sig_type=std_logic lab=up}
 C {lab_pin.sym} 560 2210 0 1 {name=l155 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 560 2180 0 1 {name=l156 sig_type=std_logic lab=vss}
-T {W/L 2/0.15 and 4/0.15: drives two 15 um NMOS loads} 615 2210 0 0 0.2 0.2 {}
+T {W/L 2/0.15 and 4/0.18: drives two 15 um NMOS loads} 615 2210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 2180 0 0 {name=MP16
 W=4
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -524,10 +524,10 @@ C {lab_pin.sym} -320 2340 0 0 {name=l161 sig_type=std_logic lab=up}
 C {lab_pin.sym} -280 2310 0 1 {name=l162 sig_type=std_logic lab=upb}
 C {lab_pin.sym} -280 2370 0 1 {name=l163 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 2340 0 1 {name=l164 sig_type=std_logic lab=vss}
-T {W/L 6/0.15 and 12/0.15: drives two 51 um PMOS loads} -225 2370 0 0 0.2 0.2 {}
+T {W/L 6/0.15 and 12/0.18: drives two 51 um PMOS loads} -225 2370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 120 2340 0 0 {name=MP17
 W=12
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -575,7 +575,7 @@ C {lab_pin.sym} -280 2530 0 1 {name=l179 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 2500 0 1 {name=l180 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 120 2500 0 0 {name=MP18a
 W=1
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -587,7 +587,7 @@ C {lab_pin.sym} 140 2530 0 1 {name=l183 sig_type=std_logic lab=dnn}
 C {lab_pin.sym} 140 2500 0 1 {name=l184 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 540 2500 0 0 {name=MP18b
 W=1
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -599,7 +599,7 @@ C {lab_pin.sym} 560 2530 0 1 {name=l187 sig_type=std_logic lab=dnn}
 C {lab_pin.sym} 560 2500 0 1 {name=l188 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 960 2500 0 0 {name=MP18c
 W=1
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -623,7 +623,7 @@ C {lab_pin.sym} -280 2690 0 1 {name=l195 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 2660 0 1 {name=l196 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 120 2660 0 0 {name=MP19
 W=4
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -647,7 +647,7 @@ C {lab_pin.sym} 560 2690 0 1 {name=l203 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 560 2660 0 1 {name=l204 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 960 2660 0 0 {name=MP20
 W=12
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -670,10 +670,10 @@ C {lab_pin.sym} -320 2980 0 0 {name=l209 sig_type=std_logic lab=qsb}
 C {lab_pin.sym} -280 2950 0 1 {name=l210 sig_type=std_logic lab=dout}
 C {lab_pin.sym} -280 3010 0 1 {name=l211 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 2980 0 1 {name=l212 sig_type=std_logic lab=vss}
-T {W/L 1/0.15 and 2x4/0.15 NOR with pd: 50 fF load, low in power-down} -225 3010 0 0 0.2 0.2 {}
+T {W/L 1/0.15 and 2x4/0.18 NOR with pd: 50 fF load, low in power-down} -225 3010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 120 2980 0 0 {name=MP21
 W=4
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -697,7 +697,7 @@ C {lab_pin.sym} -280 90 0 1 {name=l903 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 60 0 1 {name=l904 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 320 -60 0 0 {name=MP1b
 W=4
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -721,7 +721,7 @@ C {lab_pin.sym} -280 3130 0 1 {name=l913 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 3100 0 1 {name=l914 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 320 2980 0 0 {name=MP21b
 W=4
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -746,7 +746,7 @@ C {lab_pin.sym} -280 3430 0 1 {name=l923 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 3400 0 1 {name=l924 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 120 3400 0 0 {name=MPP
 W=0.84
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -756,7 +756,7 @@ C {lab_pin.sym} 100 3400 0 0 {name=l925 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 140 3370 0 1 {name=l926 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 140 3430 0 1 {name=l927 sig_type=std_logic lab=pd_n}
 C {lab_pin.sym} 140 3400 0 1 {name=l928 sig_type=std_logic lab=vdd}
-T {W/L 0.42/0.15 and 0.84/0.15: static} -225 3450 0 0 0.2 0.2 {}
+T {W/L 0.42/0.15 and 0.84/0.18: static} -225 3450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 3600 0 0 {name=MNC1
 W=2
 L=0.15
@@ -783,7 +783,7 @@ C {lab_pin.sym} -280 3730 0 1 {name=l937 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 3700 0 1 {name=l938 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 120 3600 0 0 {name=MPC1
 W=2
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -795,7 +795,7 @@ C {lab_pin.sym} 140 3630 0 1 {name=l943 sig_type=std_logic lab=clkc_n}
 C {lab_pin.sym} 140 3600 0 1 {name=l944 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 320 3600 0 0 {name=MPC2
 W=2
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -805,7 +805,7 @@ C {lab_pin.sym} 300 3600 0 0 {name=l945 sig_type=std_logic lab=pd_n}
 C {lab_pin.sym} 340 3570 0 1 {name=l946 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 3630 0 1 {name=l947 sig_type=std_logic lab=clkc_n}
 C {lab_pin.sym} 340 3600 0 1 {name=l948 sig_type=std_logic lab=vdd}
-T {W/L 2/0.15 NAND with pd_n: clk gated at the head, so the comparator stays in reset while pd is high} -225 3750 0 0 0.2 0.2 {}
+T {W/L 2/0.15 and 2/0.18 NAND with pd_n: clk gated at the head, so the comparator stays in reset while pd is high} -225 3750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 3900 0 0 {name=MNC3
 W=1
 L=0.15
@@ -820,7 +820,7 @@ C {lab_pin.sym} -280 3930 0 1 {name=l953 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 3900 0 1 {name=l954 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 120 3900 0 0 {name=MPC3
 W=2
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -830,4 +830,5 @@ C {lab_pin.sym} 100 3900 0 0 {name=l955 sig_type=std_logic lab=clkc_n}
 C {lab_pin.sym} 140 3870 0 1 {name=l956 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 140 3930 0 1 {name=l957 sig_type=std_logic lab=clkc}
 C {lab_pin.sym} 140 3900 0 1 {name=l958 sig_type=std_logic lab=vdd}
-T {W/L 1/0.15 and 2/0.15: the StrongARM's tail and four precharge gates} -225 3950 0 0 0.2 0.2 {}
+T {W/L 1/0.15 and 2/0.18: the StrongARM's tail and four precharge gates} -225 3950 0 0 0.2 0.2 {}
+T {Every PMOS is 0.18 um long: at ff, 85 C and 1.98 V a 0.15 um pfet_01v8 leaks 57 nA/um, 40 times the 0.18 um device, and the power-down current is leakage alone} -340 -250 0 0 0.25 0.25 {}
