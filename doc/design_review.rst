@@ -87,7 +87,8 @@ commit fab9e9a) unless it names another run.
      - The datasheet states the duty tolerance and gain against duty.
      - mod_dc at 48 % and 52 % duty in ``make crossings`` (doc/crossings.rst)
      - run: the density error at ±0.5 FS reaches 1.6 %FS at 48 % and 3.1 %FS at 52 % duty, against
-       0.8 %FS at 50 %; the datasheet's duty window is pending with the datasheet
+       0.8 %FS at 50 %; the datasheet gives full scale against duty and the ±0.25 % window for 0.5 %
+       gain (datasheet, Operating conditions)
    * - T1
      - Trim polarity was undefined between the trim array and the search logic. An array that lowers
        the density with the code and a search that expects the opposite end at code 31.

@@ -440,8 +440,13 @@ def comparator_figures(time_axis, vid, q, vdd, plan):
         raise BlockError("comparator: a full-scale preset was decided wrong")
     after_high, res_high = trip_point(inputs[roles == "test_high"], decided[roles == "test_high"])
     after_low, res_low = trip_point(inputs[roles == "test_low"], decided[roles == "test_low"])
-    return {"offset_v": (after_high + after_low) / 2, "hysteresis_v": after_low - after_high,
-            "resolution_v": max(res_high, res_low)}
+    resolution = max(res_high, res_low)
+
+    # A hysteresis within the search's resolution is not resolved, and is read as none.
+    hysteresis = after_low - after_high
+    if abs(hysteresis) <= resolution * (1 + 1e-9):
+        hysteresis = 0.0
+    return {"offset_v": (after_high + after_low) / 2, "hysteresis_v": hysteresis, "resolution_v": resolution}
 
 
 def pwl(points):

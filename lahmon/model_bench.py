@@ -18,8 +18,10 @@ def main():
     blocks.report(figures)
 
     # LOOP IN TIME
-    result = loop.measure(figures)
-    result["step_error_v"] = loop.step_error(figures)
+    # The same check as `python3 -m lahmon.loop` applies to blocks.json
+    checked = loop.check(figures)
+    result = loop.measure(checked)
+    result["step_error_v"] = loop.step_error(checked)
     loop.report(result)
     print(f"note: the loop ran {loop.CLOCKS} clocks after {loop.SETTLE}, signal bin {loop.SIGNAL_BIN}, "
           f"{len(loop.REALIZATIONS)} records averaged")

@@ -295,6 +295,15 @@ def test_comparator_figures(hysteresis):
     assert figures["hysteresis_v"] == pytest.approx(hysteresis, abs=resolution)
 
 
+@pytest.mark.parametrize("hysteresis", [-0.1e-3, -0.05e-3, 0.05e-3])
+def test_comparator_hysteresis_within_resolution_reads_zero(hysteresis):
+    time_axis, vid, q, plan = search_record(1.2e-3, hysteresis)
+    figures = blocks.comparator_figures(time_axis, vid, q, 1.8, plan)
+    assert figures["resolution_v"] == pytest.approx(0.1e-3, rel=1e-6)
+    assert figures["hysteresis_v"] == 0.0
+    assert figures["offset_v"] == pytest.approx(1.2e-3, abs=0.1e-3)
+
+
 def test_comparator_refuses_a_wrong_preset():
     time_axis, vid, q, plan = search_record(0.0, 0.0, preset_wrong=True)
     with pytest.raises(BlockError):
