@@ -85,14 +85,19 @@ def environment():
         raise BlockError(f"corner setting: {error}") from None
 
 
-def run_deck(folder, name, deck, outputs, timings):
-    """Write name.sp, run it and return {output: table}; every output file must be written anew."""
+def run_deck(folder, name, deck, outputs, timings, search=None):
+    """Write name.sp, run it and return {output: table}; every output file must be written anew.
+
+    search, if given, is a folder in which the deck's relative .include paths are found.
+    """
     for output in outputs:
         path = os.path.join(folder, output)
         if os.path.exists(path):
             os.remove(path)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
+        if search:
+            handle.write(f"set sourcepath = ( {search} )\n")
     with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
         handle.write(deck)
 
@@ -1036,10 +1041,11 @@ def measure_dac(setting, rdac, timings):
     return figures
 
 
-def measure(folder, timings=None):
+def measure(folder, timings=None, noise=True):
     """Simulate every block at the corner, write blocks.json in folder and return the figures.
 
-    timings, if given, receives each deck's run time in seconds.
+    timings, if given, receives each deck's run time in seconds. With noise off the noise decks are
+    not run and the OTAs' noise densities are written as zero, for a loop that runs noiseless.
     """
     setting = environment()
     setting["folder"] = folder
@@ -1055,7 +1061,10 @@ def measure(folder, timings=None):
         figures["cc_f"] = passives[f"cc{number}_f"]
         figures["gm_s"] = 2 * math.pi * figures["ugbw_hz"] * figures["cc_f"]
         figures.update(measure_sweeps(setting, cell, timings))
-        figures.update(measure_noise(setting, cell, rc, wires, resistor_noise(rin, rdac, setting["temp"]), timings))
+        if noise:
+            figures.update(measure_noise(setting, cell, rc, wires, resistor_noise(rin, rdac, setting["temp"]), timings))
+        else:
+            figures.update(noise_white_v2_hz=0.0, noise_1k_v2_hz=0.0)
         otas[cell] = figures
 
     blocks = {

@@ -15,19 +15,16 @@ X1, X2 = -0.35, -0.12  # int1 and int2 at clock 32, V differential
 VIN = 0.3
 
 
-def write_passives(folder, **changes):
-    values = {"rin1_v": 0.15, "rin1_a": 0.15 / RIN1, "rdac1_v": 0.5, "rdac1_a": 0.5 / RDAC1,
-              "rin2_v": 0.3, "rin2_a": 0.3 / RIN2, "rdac2_v": 0.5, "rdac2_a": 0.5 / RDAC2,
-              "ci1_f": CI1, "ci2_f": CI2, "ac_hz": 1e4}
-    values.update(changes)
-    with open(folder / agree.PASSIVES, "w") as handle:
-        for name, value in values.items():
-            if value is not None:
-                handle.write(f"{name} = {value}\n")
-
-
-def expected_bits(x1=X1, x2=X2, first_bit=0):
+def corner_blocks(**changes):
+    """Ideal blocks with the passives that give the nominal coefficients, and any group replaced."""
     figures = loop.ideal_blocks()
+    figures.update(rin1_ohm=RIN1, rdac1_ohm=RDAC1, ci1_f=CI1, rin2_ohm=RIN2, rdac2_ohm=RDAC2, ci2_f=CI2)
+    figures.update(changes)
+    return figures
+
+
+def expected_bits(x1=X1, x2=X2, first_bit=0, figures=None):
+    figures = corner_blocks() if figures is None else figures
     record = loop.run(loop.Loop.from_blocks(figures), 256, loop.constant(VIN), state=(x1, x2),
                       first_bit=first_bit, previous=first_bit)
     return record.bits[0]
@@ -37,50 +34,14 @@ def write_agree_run(folder, counted, x1=X1, x2=X2):
     """The transistors' trace: int1 and int2 held at the model's start state, in the bench's signs."""
     bits = np.concatenate(([1, 0] * 16, counted, [0, 1]))
     write_run(folder, bits, vin_fs=VIN, diff1=lambda t: np.full_like(t, x1), diff2=lambda t: np.full_like(t, x2))
-    write_passives(folder)
     return folder
 
 
-# PASSIVES
-
-def test_passives_known_values(tmp_path):
-    write_passives(tmp_path)
-    values = agree.passives(tmp_path)
-    assert values["rin1"] == pytest.approx(RIN1, rel=1e-9)
-    assert values["rdac2"] == pytest.approx(RDAC2, rel=1e-9)
-    coefficients = model.Coefficients.from_rc(values["rin1"], values["ci1"], values["rin2"], values["rdac2"],
-                                              values["ci2"])
-    assert (coefficients.a1, coefficients.c1, coefficients.a2) == pytest.approx((0.12, 0.4, 0.096), rel=1e-9)
-
-
-def test_passives_missing(tmp_path):
-    write_passives(tmp_path, ci2_f=None)
-    with pytest.raises(MeasureError, match="ci2_f"):
-        agree.passives(tmp_path)
-
-
-def test_passives_wrong_direction(tmp_path):
-    write_passives(tmp_path, rdac1_a=-0.5 / RDAC1)
-    with pytest.raises(MeasureError, match="rdac1"):
-        agree.passives(tmp_path)
-
-
-def test_passives_garbled(tmp_path):
-    (tmp_path / agree.PASSIVES).write_text("rin1_v = 0.15\nrin1_a = nope\n")
-    with pytest.raises(WrdataError):
-        agree.passives(tmp_path)
-
-
-def test_passives_no_file(tmp_path):
-    with pytest.raises(WrdataError, match="no such file"):
-        agree.passives(tmp_path)
-
-
-# AGREEMENT
+# COUNTS
 
 def test_same_bits_agree(tmp_path):
     counted = expected_bits()
-    figures = agree.measure(write_agree_run(tmp_path, counted))
+    figures = agree.measure(write_agree_run(tmp_path, counted), corner_blocks())
     assert figures["ones"] == figures["ones_model"] == counted.sum()
     assert figures["density_diff_pct"] == 0
     assert figures["int1_start_v"] == pytest.approx(X1, abs=1e-6)
@@ -92,7 +53,7 @@ def test_counts_apart(tmp_path, change, diff):
     counted = expected_bits().copy()
     targets = np.flatnonzero(counted == (0 if change > 0 else 1))[1:abs(change) + 1]
     counted[targets] = 1 - counted[targets]
-    figures = agree.measure(write_agree_run(tmp_path, counted))
+    figures = agree.measure(write_agree_run(tmp_path, counted), corner_blocks())
     assert figures["ones"] - figures["ones_model"] == change
     assert figures["density_diff_pct"] == pytest.approx(diff, abs=1e-9)
 
@@ -101,7 +62,7 @@ def test_int1_read_the_other_way(tmp_path):
     # The trace holds int1 with the opposite sign, so the model starts from -X1 and counts other ones.
     counted = expected_bits()
     folder = write_agree_run(tmp_path, counted, x1=-X1)
-    figures = agree.measure(folder)
+    figures = agree.measure(folder, corner_blocks())
     apart = expected_bits(x1=-X1).sum() - counted.sum()
     assert figures["ones_model"] - figures["ones"] == apart
     assert abs(apart) >= 2
@@ -110,6 +71,50 @@ def test_int1_read_the_other_way(tmp_path):
 
 def test_first_decision_taken_from_the_transistors(tmp_path):
     counted = expected_bits(first_bit=1)
-    figures = agree.measure(write_agree_run(tmp_path, counted))
+    figures = agree.measure(write_agree_run(tmp_path, counted), corner_blocks())
     assert figures["density_diff_pct"] == 0
     assert not np.array_equal(counted, expected_bits(first_bit=0))
+
+
+# THE MODEL IS THE ONE GIVEN
+
+def test_ota1_offset_of_the_blocks_moves_the_model(tmp_path):
+    # 20 mV at OTA1's input is 60 mV at the modulator's, so the density moves by 3 %, 7.7 counts in 256
+    counted = expected_bits()
+    ota1 = dict(corner_blocks()["ota1"], offset_v=0.02)
+    shifted = corner_blocks(ota1=ota1)
+    figures = agree.measure(write_agree_run(tmp_path, counted), shifted)
+    assert figures["ones_model"] == expected_bits(figures=shifted).sum()
+    assert 6 <= figures["ones_model"] - figures["ones"] <= 9
+
+
+def test_blocks_without_a_group_fail(tmp_path):
+    figures = corner_blocks()
+    del figures["dac2"]
+    with pytest.raises(loop.BlocksError, match="dac2"):
+        agree.measure(write_agree_run(tmp_path, expected_bits()), figures)
+
+
+def test_missing_trace_fails(tmp_path):
+    with pytest.raises(WrdataError, match="no such file"):
+        agree.measure(tmp_path, corner_blocks())
+
+
+def test_modulator_deck(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.include benches/host.sp\n.end\n")
+    text = agree.modulator_deck("/models/header.spice", "/cells/netlist.spice", 0.3, deck)
+    lines = text.splitlines()
+    assert lines[:4] == ["* title", ".include /models/header.spice", ".include /cells/netlist.spice",
+                         ".param vin_fs=0.3"]
+    assert lines[4] == ".include benches/host.sp"
+
+
+def test_bench_needs_the_input(monkeypatch, tmp_path):
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"),
+                        ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_TEMP", "27"), ("SIGNOFF_VDD", "1.8"),
+                        ("SIGNOFF_VREFP", "1.4"), ("SIGNOFF_VREFN", "0.4"), ("SIGNOFF_VCM", "0.9")):
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv("SIGNOFF_VIN_FS", raising=False)
+    with pytest.raises(MeasureError, match="SIGNOFF_VIN_FS"):
+        agree.bench()
