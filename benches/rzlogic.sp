@@ -1,4 +1,4 @@
-rzlogic: phases and pulse edges, two dac_sw loads, q stepping right after the rising clk edge
+rzlogic: phases and pulse edges, two dac_sw loads, q stepping right after the rising clk edge, then power-down
 
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}
@@ -20,7 +20,11 @@ rq qs q 1k
 
 * DEVICE UNDER TEST AND ITS LOADS
 xlogic vddl vss clk q up upb dn dnb rz rzb dout pd clkc rzlogic
-rpd vss pd 1k
+
+* POWER-DOWN
+* pd rises in the low phase after the last checked cycle, with clk still running and q high.
+vpd pds 0 pwl(0 0 4800n 0 4801n {vdd})
+rpd pds pd 1k
 vddc vddc 0 {vdd}
 xclkload vddc vss cm cm clkc cq cqb comp
 cdout dout 0 50f
@@ -31,8 +35,8 @@ xrc2 cm cm dacp2 dacn2 cm cm cm cm vss int2_rc
 
 .control
 set num_threads=1
-save vdd clk bits up upb dn dnb rz rzb dout i(vddl)
-tran 0.2n 4.6u
+save vdd clk bits up upb dn dnb rz rzb dout clkc i(vddl)
+tran 0.2n 7.1u
 
 * EDGES AND GAPS
 * Cycles 3 to 8 hold both pulse kinds after each kind. A measure that fails keeps its sentinel of -1,
@@ -141,6 +145,24 @@ let spread[1] = vecmax(abs(dnwidth - mean(upwidth)))
 let width_diff_ns = 1e9*vecmax(spread)
 let idd_ua = -1e6*iddavg
 let glitch_v = vecmax(peaks)
+
+* HELD IN POWER-DOWN
+* From 200 ns after pd rises: rz on, the pulses, dout and the comparator's clock low, and the
+* supply current over four clocks.
+let highs = vector(2)
+let lows = vector(4)
+meas tran pdrz min v(rz) from=5000n to=7050n > /dev/null
+meas tran pdup max v(up) from=5000n to=7050n > /dev/null
+meas tran pddn max v(dn) from=5000n to=7050n > /dev/null
+meas tran pddout max v(dout) from=5000n to=7050n > /dev/null
+meas tran pdclkc max v(clkc) from=5000n to=7050n > /dev/null
+meas tran pdidd avg i(vddl) from=5050.5n to=7050.5n > /dev/null
+let pd_held = 0
+if pdrz > 0.9*v(vdd)[0] and pdup < 0.1*v(vdd)[0] and pddn < 0.1*v(vdd)[0] and pddout < 0.1*v(vdd)[0] and pdclkc < 0.1*v(vdd)[0]
+  let pd_held = 1
+end
+let pd_idd_ua = -1e6*pdidd
+
 if failed = 0
   echo "gap_min_ns = $&gap_min_ns"
   echo "gap_max_ns = $&gap_max_ns"
@@ -148,6 +170,8 @@ if failed = 0
   echo "width_diff_ns = $&width_diff_ns"
   echo "idd_ua = $&idd_ua"
   echo "glitch_v = $&glitch_v"
+  echo "pd_held = $&pd_held"
+  echo "pd_idd_ua = $&pd_idd_ua"
 else
   echo "rzlogic: $&failed cycles with a missing edge, no figures"
 end
