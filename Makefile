@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 CONFIG  := signoff/lahmon.toml
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist layout pictures sim crossings long-spectrum gm-sweep model-curves trim-bench trim-flow test signoff clean
+.PHONY: all netlist layout pictures sim crossings long-spectrum gm-sweep model-curves psrr-curve trim-bench trim-flow test signoff clean
 
 all: netlist
 
@@ -78,6 +78,12 @@ gm-sweep: $(GM_BLOCKS)
 # The datasheet's model curves, from the same block figures.
 model-curves: $(GM_BLOCKS)
 	$(PYTHON) -m lahmon.curves $(GM_BLOCKS) --doc doc
+
+# The datasheet's supply rejection curve at tt, drawn integrator 1 without mismatch
+psrr-curve: netlist layout
+	signoff sim $(CONFIG) psrr --corner tt --samples 0 --out build/psrr
+	$(PYTHON) -m lahmon.psrr_curve build/psrr/spec/psrr/tt doc/psrr_tt.png \
+	  --title "tt, drawn integrator 1, commit $(shell git rev-parse --short HEAD)"
 
 build/gm_sweep/%/blocks.json: | netlist layout
 	signoff sim $(CONFIG) model --corner $* --out build/gm_sweep/$*/run
