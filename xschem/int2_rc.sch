@@ -111,13 +111,13 @@ C {lab_pin.sym} 600 170 0 0 {name=l9070 sig_type=std_logic lab=rdacp8_1}
 C {lab_pin.sym} 600 230 0 0 {name=l9071 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 580 200 0 0 {name=l9072 sig_type=std_logic lab=vss}
 T {Rdac2 939.6k = 2.083 Rin2: 16 units of 58.7k (W 0.35, L 52.18), sets k2/k1 = 2.0. At 1.41 um its 1.1 pF to substrate delayed the DAC2 pulse by about 170 ns} 0 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=Cip1_1 model=cap_mim_m3_1 W=26.16 L=26.16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=Cip1_1 model=cap_mim_m3_1 W=25.57 L=25.57 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 0 {name=l9073 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 0 430 0 0 {name=l9074 sig_type=std_logic lab=outp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 40 400 0 0 {name=Cip1_2 model=cap_mim_m3_1 W=26.16 L=26.16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 40 400 0 0 {name=Cip1_2 model=cap_mim_m3_1 W=25.57 L=25.57 MF=1 spiceprefix=X}
 C {lab_pin.sym} 40 370 0 0 {name=l9075 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 40 430 0 0 {name=l9076 sig_type=std_logic lab=outp}
-T {Ci2 2.77 pF in 2 units of 26.16 um: Rin2 Ci2 = 1.25 us for c1 = 0.4; top plate on the summing node} 0 460 0 0 0.2 0.2 {}
+T {Ci2 2.77 pF: 2 units of 1.32 pF (25.57 um a side) and 0.12 pF of fringe between the plates that the extracted layout adds; Rin2 Ci2 = 1.25 us for c1 = 0.4; top plate on the summing node} 0 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 900 0 0 0 {name=Rinn1_1 L=50.07 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 -30 0 0 {name=l9077 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 900 30 0 0 {name=l9078 sig_type=std_logic lab=rinn1_1}
@@ -216,10 +216,10 @@ C {lab_pin.sym} 1500 170 0 0 {name=l9146 sig_type=std_logic lab=rdacn8_1}
 C {lab_pin.sym} 1500 230 0 0 {name=l9147 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 1480 200 0 0 {name=l9148 sig_type=std_logic lab=vss}
 T {Rdac2 939.6k = 2.083 Rin2: 16 units of 58.7k (W 0.35, L 52.18), sets k2/k1 = 2.0. At 1.41 um its 1.1 pF to substrate delayed the DAC2 pulse by about 170 ns} 900 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 400 0 0 {name=Cin1_1 model=cap_mim_m3_1 W=26.16 L=26.16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 400 0 0 {name=Cin1_1 model=cap_mim_m3_1 W=25.57 L=25.57 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 370 0 0 {name=l9149 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 900 430 0 0 {name=l9150 sig_type=std_logic lab=outn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 940 400 0 0 {name=Cin1_2 model=cap_mim_m3_1 W=26.16 L=26.16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 940 400 0 0 {name=Cin1_2 model=cap_mim_m3_1 W=25.57 L=25.57 MF=1 spiceprefix=X}
 C {lab_pin.sym} 940 370 0 0 {name=l9151 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 940 430 0 0 {name=l9152 sig_type=std_logic lab=outn}
-T {Ci2 2.77 pF in 2 units of 26.16 um: Rin2 Ci2 = 1.25 us for c1 = 0.4; top plate on the summing node} 900 460 0 0 0.2 0.2 {}
+T {Ci2 2.77 pF: 2 units of 1.32 pF (25.57 um a side) and 0.12 pF of fringe between the plates that the extracted layout adds; Rin2 Ci2 = 1.25 us for c1 = 0.4; top plate on the summing node} 900 460 0 0 0.2 0.2 {}
