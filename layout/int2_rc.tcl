@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] draw.tcl]
 set rin_l 50.07                ;# Rin2 unit, 56.4k at 0.35 um
 set rdac_l 52.18               ;# Rdac2 unit, 58.7k at 0.35 um
 set res_pitch 0.83             ;# the generator's array pitch at 0.35 um
-set cap_side 25.57               ;# with the fringe between plates, 2 units make 2.77 pF
+set cap_side 25.57             ;# with the fringe between plates, 2 units make 2.77 pF
 set cap_gap 4.0
 set track_pitch 0.8
 
