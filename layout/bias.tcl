@@ -173,24 +173,24 @@ set x [mos XMSI sky130_fd_pr__nfet_01v8 $pin_switch_w $switch_l $x {ibias idiode
 set x [mos XMSV sky130_fd_pr__nfet_01v8 $divider_switch_w $switch_l $x {vrefn divider_low} {pdb} switch]
 set x [mos XMSD sky130_fd_pr__nfet_01v8 $gate_switch_w $switch_l $x {vss idiode} {pd} small]
 set x [mos XMIN sky130_fd_pr__nfet_01v8 $inverter_nw $switch_l $x {vss pdb} {pd} small]
-close_row {vcm}
+close_row
 
 # PMOS ROW
 # MP1, MP0 and MP2 mirrored about the row's centre in pairs around shared drains, so all
 # three share one centroid, a dummy finger at each end; then the pull-up and the inverter's
-# PMOS, and Ccm, whose plates drop to the channel below.
+# PMOS.
 set contacts {vdd vdd ib_ota1 vdd pgate vdd ib_ota2 vdd ib_ota2 vdd pgate vdd ib_ota1 vdd vdd}
 set gates [concat vdd [lrepeat 12 pgate] vdd]
 set x [mos XPMIRROR sky130_fd_pr__pfet_01v8 $pmirror_w $pmirror_l 0.0 $contacts $gates]
 set x [mos XMSP sky130_fd_pr__pfet_01v8 $gate_switch_w $switch_l $x {vdd pgate} {pdb} small]
 set x [mos XMIP sky130_fd_pr__pfet_01v8 $inverter_pw $switch_l $x {vdd pdb} {pd} small]
-set x [mim XCCM $cap_side $x vcm vss]
 close_row {vss vrefp vcm divider_low}
 
 # DIVIDER
 # One generator row: a dummy at each end, then the chain from vrefp at the left to the
 # power-down switch at the right. Neighbours join on metal1 at alternate ends, and vcm is
-# taken from the joint after vcm_tap units, at the row's centre.
+# taken from the joint after vcm_tap units, at the row's centre. Ccm sits beside the row's
+# foot, and its plates drop to the channel below.
 set units [expr {$divider_units + 2}]
 set params [sky130::sky130_fd_pr__res_high_po_1p41_defaults]
 dict set params l $divider_l
@@ -234,7 +234,8 @@ foreach column [list 0 [expr {$units - 1}]] edge [list $bx1 $bx2] {
 via 1 $bx1 [expr {$by1 + 0.6}]
 pin vss $bx1 [expr {$by1 + 0.6}] drop
 set right_edge [expr {max($right_edge, $bx2)}]
-set row_top $by2
+set row_top [expr {max($row_top, $by2)}]
+mim XCCM $cap_side [expr {$bx2 + $gap}] vcm vss
 
 # WIRING
 set ports {vdd vss ibias vrefp vrefn vcm ib_ota1 ib_ota2 pd pdb}
