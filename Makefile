@@ -16,14 +16,15 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	xschem -n -s -q -x --rcfile xschem/xschemrc -o $(@D) -N $(@F) $< >$(@D)/$*.xschem.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subckt in $@"; cat $(@D)/$*.xschem.log; exit 1; }
 
-LAYOUTS := ota1 int1_rc dac_sw
+LAYOUTS := ota1 int1_rc int2_rc dac_sw bias
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
-# Each script draws its cell and writes the GDS in the same Magic run.
+# Each script draws its cell and writes the GDS in the same Magic run. Magic exits 0 after an
+# error in a script, so the old GDS is removed first and a failed script leaves none.
 build/layout/%.gds: layout/%.tcl
-	@mkdir -p $(@D)
+	@mkdir -p $(@D) && rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.magic.log 2>&1 || { tail -20 $*.magic.log; exit 1; }
 	@test -s $@ || { echo "no GDS from $<"; tail -20 $(@D)/$*.magic.log; exit 1; }
 
