@@ -23,7 +23,7 @@ layout: $(LAYOUTS:%=build/layout/%.gds)
 
 # Each script draws its cell and writes the GDS in the same Magic run. Magic exits 0 after an
 # error in a script, so the old GDS is removed first and a failed script leaves none.
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D) && rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.magic.log 2>&1 || { tail -20 $*.magic.log; exit 1; }
 	@test -s $@ || { echo "no GDS from $<"; tail -20 $(@D)/$*.magic.log; exit 1; }

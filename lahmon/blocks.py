@@ -653,6 +653,15 @@ vbreak2p gate2n sum2p dc 0 ac 0
 vbreak2n gate2p sum2n dc 0 ac 0 180
 xcomp vdd 0 int2p int2n clk q qb comp
 
+* SUM2 AT AC GROUND FOR THE OTA1 RUN
+* In the modulator OTA2 holds sum2 at a virtual ground in band, so Rin2 is OTA1's load. At the 1 Hz
+* of the gain reading its own loop, closed through Ci2 and 1 GH, does not, and OTA1's gain read
+* 2.2 dB high. The OTA1 run grounds sum2 through 1 F; the OTA2 run opens that path.
+rground2p sum2p ground2p 1
+rground2n sum2n ground2n 1
+cground2p ground2p 0 1
+cground2n ground2n 0 1
+
 * DC CLOSURE
 * Ci has no DC path, so each integrator is closed at DC only, through 1 GH from a source that
 * follows its differential output, as in the loop-gain benches.
@@ -674,6 +683,8 @@ alter vbreak1n acmag=1
 ac dec 20 1 1g
 alter vbreak1p acmag=0
 alter vbreak1n acmag=0
+alter rground2p 1e15
+alter rground2n 1e15
 alter vbreak2p acmag=1
 alter vbreak2n acmag=1
 ac dec 20 1 1g
