@@ -1,5 +1,6 @@
 load ota1
 snap internal
+source [file join [file dirname [info script]] draw.tcl]
 
 # SIZES
 # Widths are a finger's (um), and the schematic's W is the finger width times
@@ -32,6 +33,8 @@ set switch_l 0.5
 set inv_pw 1           ;# MIP*
 set inv_nw 0.5         ;# MIN*
 set inv_l 0.15
+set pull_w 0.42        ;# MX*, the power-down pulls
+set pull_l 0.15
 
 # second stage, sinks and passives
 set m5_w 12            ;# M5, M6, a finger
@@ -60,23 +63,6 @@ set track_pitch 0.8
 set margin 1.5         ;# row to channel
 
 # DRAWING HELPERS
-proc um {v} {
-    return [format %.3fum [expr {round($v * 200.0) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc via {level x y} {
-    set half [dict get {1 0.13 2 0.14 3 0.16} $level]
-    box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] \
-        [um [expr {$x + $half}]] [um [expr {$y + $half}]]
-    sky130::via${level}_draw
-}
-
 # A pin is a stub from (x, y) to its net's track in a channel, on metal2 up
 # from a device below the channel ("up"), on metal2 down from a resistor
 # above it ("drop") or on metal4 down from a capacitor above it ("down").
@@ -88,14 +74,6 @@ proc pin {net x y {dir up} {target -1}} {
         set target [expr {$dir eq "up" ? $channel : $channel - 1}]
     }
     lappend pins [list $target $net $x $y $dir]
-}
-
-# Instance box from Magic, in um
-proc extent {name} {
-    select cell $name
-    set b [box values]
-    select clear
-    return [lmap v $b {magic::i2u $v}]
 }
 
 set row_y 0.0
@@ -250,6 +228,54 @@ proc mim {name side x top_net bottom_net} {
     return [expr {$right + $gap}]
 }
 
+# Two single-finger pulls drawn as mirror images about the via of their
+# shared gate, sources outward and tied to the rings, so that the two nodes
+# of a matched pair see equal devices and equal wiring.
+proc pull_pair {name_a name_b model w l x net_a net_b gate} {
+    global row_y row_top right_edge gap
+    set ring [expr {[string match *pfet* $model] ? "vdd" : "vss"}]
+    set pitch [expr {$l + 0.29}]
+    set centres {}
+    foreach name [list $name_a $name_b] net [list $net_a $net_b] side {l r} {
+        set p [sky130::${model}_defaults]
+        dict set p w $w
+        dict set p l $l
+        dict set p nf 1
+        dict set p viag$side 100
+        box values [um $x] [um $row_y] [um $x] [um $row_y]
+        magic::gencell sky130::$model $name {*}$p
+        lassign [extent $name] bx1 by1 bx2 by2
+        set cx [expr {($bx1 + $bx2) / 2.0}]
+        set cy [expr {($by1 + $by2) / 2.0}]
+        set top [expr {2 * $cy - $row_y}]
+        set right [expr {2 * $cx - $x}]
+        set gate_y [expr {$cy + $w / 2.0 + ([string match *pfet* $model] ? 0.32 : 0.275)}]
+        set outward [expr {$side eq "l" ? -1 : 1}]
+        set outer [expr {$side eq "l" ? $x : $right}]
+
+        rect metal1 $outer [expr {$cy - 0.1}] [expr {$cx + $outward * $pitch / 2.0}] [expr {$cy + 0.1}]
+        set xd [expr {$cx - $outward * $pitch / 2.0}]
+        set yd [expr {$cy + $w / 2.0 - 0.13}]
+        via 1 $xd $yd
+        pin $net $xd $yd
+        set yb [expr {2 * $cy - $gate_y}]
+        rect metal1 [expr {$cx - 0.25}] [expr {$yb - 0.115}] [expr {$cx + 0.25}] [expr {$yb + 0.115}]
+        via 1 $outer [expr {$top - 0.6}]
+        pin $ring $outer [expr {$top - 0.6}]
+
+        lappend centres $cx
+        if {$side eq "l"} {set axis [expr {$right + $gap / 2.0}]}
+        set x [expr {$right + $gap}]
+    }
+
+    rect metal1 [lindex $centres 0] [expr {$gate_y - 0.115}] [lindex $centres 1] [expr {$gate_y + 0.115}]
+    via 1 $axis $gate_y
+    pin $gate $axis $gate_y
+    set row_top [expr {max($row_top, $top)}]
+    set right_edge [expr {max($right_edge, $right)}]
+    return [expr {$right + $gap}]
+}
+
 # CHANNELS
 # Devices keep to metal1. Stubs run on metal2 (metal4 from capacitors),
 # the tracks in the channel above each row on metal3, and the trunks that
@@ -325,7 +351,16 @@ foreach {name out gate} {XM7 outp sink_p XM8 outn sink_n} {
     for {set i 0} {$i < $m7_nf / 2} {incr i} {lappend contacts $out vss}
     set x [mos $name sky130_fd_pr__nfet_01v8 $m7_w $m7_l $x $contacts [lrepeat $m7_nf $gate]]
 }
-close_row {} {outp - outn}
+
+# power-down pulls to vss
+foreach {name net} {XMXI ibias XMXT cm_gate XMXS sink_bias} {
+    set x [mos $name sky130_fd_pr__nfet_01v8 $pull_w $pull_l $x [list vss $net] {pd} 1]
+}
+set x [pull_pair XMXOP XMXON sky130_fd_pr__nfet_01v8 $pull_w $pull_l $x outp outn pd]
+
+# pd and ibias take low tracks, so that sink_n keeps the top track with no
+# neighbour above it.
+close_row {} {outp - outn pd ibias}
 
 # INPUT PAIR
 # ABBA groups of two fingers around each drain, a dummy finger at each end
@@ -370,7 +405,9 @@ foreach {name out gate} {XM5 outp first_p XM6 outn first_n} {
 close_row {} {first_p - first_n - outp - outn}
 
 # TRIM SWITCHES
-# Each bit's steering pair with its inverter, then the nulling resistors
+# Each bit's steering pair with its inverter, the nulling resistors, then the
+# power-down pulls to vdd. The pulls sit here and not in the PMOS row, which
+# would then be the widest row and move every trunk further out.
 set x 0.0
 for {set k 0} {$k < 5} {incr k} {
     set x [mos XMSP$k sky130_fd_pr__pfet_01v8_lvt $switch_w $switch_l $x [list first_p unit$k] [list trim${k}_b]]
@@ -380,6 +417,10 @@ for {set k 0} {$k < 5} {incr k} {
 }
 set x [chain XRZ1 sky130_fd_pr__res_high_po_0p69 $rz_l 1 $x first_p zero_p]
 set x [chain XRZ2 sky130_fd_pr__res_high_po_0p69 $rz_l 1 $x first_n zero_n]
+foreach {name net} {XMXL load_bias XMXE cm_error XMXU unit_bias} {
+    set x [mos $name sky130_fd_pr__pfet_01v8 $pull_w $pull_l $x [list vdd $net] {pdb} 1]
+}
+set x [pull_pair XMXFP XMXFN sky130_fd_pr__pfet_01v8 $pull_w $pull_l $x first_p first_n pdb]
 close_row {zero_p outp sink_p cm_sense outn sink_n zero_n} {first_p - first_n}
 
 # CAPACITORS
@@ -438,9 +479,9 @@ set x [chain XRB2 sky130_fd_pr__res_high_po_0p35 $rb_l $rb_units $x sink_bias si
 set row_y [expr {$row_top + $margin}]
 
 # WIRING
-set ports {vdd vss inp inn outp outn vcm ibias trim4 trim3 trim2 trim1 trim0}
+set ports {vdd vss inp inn outp outn vcm ibias trim4 trim3 trim2 trim1 trim0 pd pdb}
 set right_ports {inp inn outp outn}
-set left_ports {vcm ibias trim4 trim3 trim2 trim1 trim0}
+set left_ports {vcm ibias trim4 trim3 trim2 trim1 trim0 pd pdb}
 set probes {tail cm_gate cm_sense cm_error}
 set vss_x -3.0
 set vdd_x -4.5
