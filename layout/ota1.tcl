@@ -35,6 +35,7 @@ set inv_nw 0.5         ;# MIN*
 set inv_l 0.15
 set pull_w 0.42        ;# MX*, the power-down pulls
 set pull_l 0.15
+set pull_up_l 0.18     ;# MXL, MXE, MXU, MXFP, MXFN: 40 times less leakage than 0.15
 
 # second stage, sinks and passives
 set m5_w 12            ;# M5, M6, a finger
@@ -418,9 +419,9 @@ for {set k 0} {$k < 5} {incr k} {
 set x [chain XRZ1 sky130_fd_pr__res_high_po_0p69 $rz_l 1 $x first_p zero_p]
 set x [chain XRZ2 sky130_fd_pr__res_high_po_0p69 $rz_l 1 $x first_n zero_n]
 foreach {name net} {XMXL load_bias XMXE cm_error XMXU unit_bias} {
-    set x [mos $name sky130_fd_pr__pfet_01v8 $pull_w $pull_l $x [list vdd $net] {pdb} 1]
+    set x [mos $name sky130_fd_pr__pfet_01v8 $pull_w $pull_up_l $x [list vdd $net] {pdb} 1]
 }
-set x [pull_pair XMXFP XMXFN sky130_fd_pr__pfet_01v8 $pull_w $pull_l $x first_p first_n pdb]
+set x [pull_pair XMXFP XMXFN sky130_fd_pr__pfet_01v8 $pull_w $pull_up_l $x first_p first_n pdb]
 close_row {zero_p outp sink_p cm_sense outn sink_n zero_n} {first_p - first_n}
 
 # CAPACITORS
