@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 CONFIG  := signoff/lahmon.toml
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist layout pictures sim crossings long-spectrum gm-sweep model-curves psrr-curve trim-bench trim-flow test signoff clean
+.PHONY: all netlist layout pictures sim crossings long-spectrum gm-sweep model-curves psrr-curve k2-sweep trim-bench trim-flow test signoff clean
 
 all: netlist
 
@@ -79,6 +79,13 @@ gm-sweep: $(GM_BLOCKS)
 # The datasheet's model curves, from the same block figures.
 model-curves: $(GM_BLOCKS)
 	$(PYTHON) -m lahmon.curves $(GM_BLOCKS) --doc doc
+
+# Rdac2 against the loop model's SNDR and swings at every corner, into doc/k2_sweep.rst and .png
+K2_CORNERS := tt ss_cold ss_hot ff_hot
+K2_WORKERS ?= 4
+
+k2-sweep: $(K2_CORNERS:%=build/gm_sweep/%/blocks.json)
+	$(PYTHON) -m lahmon.k2_sweep $^ --doc doc --workers $(K2_WORKERS)
 
 # The datasheet's supply rejection curve at tt, drawn integrator 1 without mismatch
 psrr-curve: netlist layout
