@@ -194,6 +194,27 @@ Model and trim logic
   at tens of millivolts, where the pair is no longer linear, and the model has no large-signal pair.
   The sweep page says so, and the gm choice does not rest on those points.
 
+Power-down, overload and supply rejection
+-----------------------------------------
+
+- **Power-down current was leakage of 0.15 µm PMOS.** The first mod_pd run at ff_hot read 1.38 µA
+  with pd high and clk running, against the 1 µA row (schematics, commit 909d38c). A run with each leaf
+  on its own supply put 0.95 µA in rzlogic, 0.18 µA in integrator 1, 0.15 µA in the comparator and
+  0.10 µA in the bias, and the device currents showed the off PMOS of every driver that rests low. At
+  ff, 85 °C and 1.98 V a 0.15 µm pfet_01v8 leaks 57 nA/µm, a 0.18 µm one 1.4 nA/µm with 7 % less on
+  current, and a 0.15 µm nfet_01v8 47 pA/µm. Every PMOS of rzlogic, the comparator's latch and buffer
+  PMOS and the PMOS pulls of the OTAs and the bias are now 0.18 µm long (commit 9884a30). mod_pd at
+  ff_hot then read 0.34 µA, and rzlogic's pulse edges at ss_cold moved from 0.98 ns to 1.21 ns.
+- **Host bias source with no compliance.** In power-down the ibias pin is opened, and the testbench's
+  ideal 5 µA source then drove the pin towards 50 V through its 10 MΩ. The host source now loses its
+  current as its output nears vdd, as a PMOS mirror does.
+- **OTA1's gain in the model read 2.2 dB high.** The model bench measured OTA1's DC gain at 1 Hz with
+  integrator 2 closed through Ci2 and 1 GH, and at 1 Hz OTA2 does not hold sum2 at a virtual ground,
+  so OTA1 saw a lighter load than Rin2. The OTA that the loop built from that gain had a gm 1.29 times
+  the one its own DC sweep gives (ota1_gm_ratio, tt, commit 357fc06). The OTA1 run now grounds sum2
+  through 1 F; the gain fell from 71.6 dB to 70.6 dB at tt and the ratio to 1.15 (commit a0a2089). The
+  rest of the ratio is left as it is, because the SNDR does not depend on it (gm choice).
+
 Layout
 ------
 
@@ -309,3 +330,25 @@ Layout
   signoff/ so that CI does not run it, and it prints the SNDR, the in-band noise, the floor and the
   largest harmonic, and writes build/long_spectrum_CORNER.png. The long_sine deck shares the host
   deck of mod_dc and mod_sine, and the netlists of signoff/lahmon.toml.
+- **Metal3 below its least area at via stacks.** The first dac_sw had 20 KLayout m3.6 and 60 Magic
+  met3.6 errors at the via stacks on the device centre lines, whose metal3 pad alone is 0.38 × 0.33 µm.
+  Each stack now has a 0.5 µm square metal3 pad. int2_rc met the same rule at its summing-node stacks,
+  mended with 0.8 µm pads.
+- **Finger pitch of the PDK generator.** At L = 0.15 µm with more than one finger, the generator spreads
+  the fingers to a 0.48 µm pitch and puts the gate contacts alternately below and above, so dac_sw's
+  script joins them with a metal1 bar at each end and a link outside the ring.
+- **Drawn DAC switches read 6 % to 10 % below the schematic.** The extraction writes each finger as its
+  own device: at ss and -40 °C one pfet of W = 50 µm and nf = 10 gives 137.4 Ω, ten devices of 5 µm give
+  131.3 Ω. The schematic's nrd and nrs add only milliohms.
+- **Ci2 extracted 4.7 % high.** With 26.16 µm units the extraction added about 126 fF of plate fringe a
+  side. The units are now 25.57 µm in both the schematic and the script, and the extracted Ci2 is within
+  0.1 % of the schematic's 2.77 pF.
+- **bias divider_low shorted to vdd.** In the first bias drawing the stubs that drop from the divider
+  and those that rise from the PMOS row met in one channel, with met2.2 errors besides. The dropping
+  nets now take the channel's upper tracks.
+- **A failed script left an old GDS.** Magic exits 0 after a Tcl error, so a failed bias script left the
+  previous GDS in place and one fault run judged that stale layout. The Makefile now deletes the GDS
+  before Magic runs and stops when none is written.
+- **LVS compares resistor lengths.** LVS sums each series chain of res_high_po and compares the total,
+  so the Rdac2 unit-length fault fails lvs in a kind-analog configuration as well as the sndr row.
+
