@@ -16,7 +16,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	xschem -n -s -q -x --rcfile xschem/xschemrc -o $(@D) -N $(@F) $< >$(@D)/$*.xschem.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subckt in $@"; cat $(@D)/$*.xschem.log; exit 1; }
 
-LAYOUTS := ota1 int1_rc
+LAYOUTS := ota1 ota2 int1_rc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUTS:%=build/layout/%.gds)

@@ -162,7 +162,8 @@ proc mos {name model w l x contacts gates {small 0}} {
 # A series chain of poly resistor bars, abutted so that their rings merge.
 # Chains of unequal length are not abutted, because the rings' contact rows
 # would then overlap off grid (licon.2). With a target channel the ends and
-# the ring tie drop to it from the bottom. A single bar rises from both ends.
+# the ring tie drop to it from the bottom, and an odd chain's far end drops
+# from the top over its own bar. A single bar rises from both ends.
 proc chain {name model l count x net_a net_b {target -1}} {
     global row_y row_top right_edge gap
     set bars {}
@@ -201,10 +202,11 @@ proc chain {name model l count x net_a net_b {target -1}} {
             set y [expr {$i % 2 ? $y_bottom : $y_top}]
             rect metal1 [lindex $bars $i] [expr {$y - 0.15}] [lindex $bars $i+1] [expr {$y + 0.15}]
         }
+        set y_end [expr {$count % 2 ? $y_top : $y_bottom}]
         via 1 [lindex $bars 0] $y_bottom
-        via 1 [lindex $bars end] $y_bottom
+        via 1 [lindex $bars end] $y_end
         pin $net_a [lindex $bars 0] $y_bottom drop $target
-        pin $net_b [lindex $bars end] $y_bottom drop $target
+        pin $net_b [lindex $bars end] $y_end drop $target
     }
     set right_edge [expr {max($right_edge, $x)}]
     return [expr {$x + $gap}]
