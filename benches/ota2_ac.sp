@@ -178,6 +178,9 @@ alter lclose1p=1e4
 alter lclose1n=1e4
 alter lclose2p=1e4
 alter lclose2n=1e4
+* Gear for the step: the comparator on int2 starts balanced, and the drawn ota2's own asymmetry
+* snaps it to a decision in the first 70 ns at ss_cold, an edge that trap could not follow.
+option method=gear
 tran 5n 8u
 let cm_in = v(vcm2)
 let cm_out = (v(int2p) + v(int2n)) / 2
