@@ -97,6 +97,10 @@ eclose2n close2n 0 vol='{vcm} - (v(int2p) - v(int2n)) / 2'
 lclose2p close2p sum2p 1e9
 lclose2n close2n sum2n 1e9
 xcomp vdd vss int2p int2n clk q qb comp
+* The comparator starts decided, as it is through most of a high clock phase. Balanced, the drawn
+* ota2's own asymmetry snapped it to a decision in the step's first 70 ns at ss_cold, an edge
+* that the transient could not follow.
+.nodeset v(xcomp.ol)=0 v(xcomp.or)={vdd}
 
 * TAIL REPLICA
 * One tail finger outside the OTA, with its gate and drain copied from cm_gate and tail by

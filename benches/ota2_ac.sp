@@ -98,6 +98,10 @@ eclose2n close2n 0 vol='{vcm} - (v(int2p) - v(int2n)) / 2'
 lclose2p close2p sum2p 1e9
 lclose2n close2n sum2n 1e9
 xcomp vdd vss int2p int2n clk q qb comp
+* The comparator starts decided, as it is through most of a high clock phase. Balanced, the drawn
+* ota2's own asymmetry snapped it to a decision in the step's first 70 ns at ss_cold, an edge
+* that the transient could not follow.
+.nodeset v(xcomp.ol)=0 v(xcomp.or)={vdd}
 
 * TAIL REPLICA
 * One tail finger outside the OTA, with its gate and drain copied from cm_gate and tail by
@@ -178,9 +182,6 @@ alter lclose1p=1e4
 alter lclose1n=1e4
 alter lclose2p=1e4
 alter lclose2n=1e4
-* Gear for the step: the comparator on int2 starts balanced, and the drawn ota2's own asymmetry
-* snaps it to a decision in the first 70 ns at ss_cold, an edge that trap could not follow.
-option method=gear
 tran 5n 8u
 let cm_in = v(vcm2)
 let cm_out = (v(int2p) + v(int2n)) / 2
