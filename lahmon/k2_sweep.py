@@ -19,10 +19,11 @@ SWING_2DB = 0.8  # V, int2 at -2 dBFS
 
 
 def scaled(blocks, factor):
-    """Block figures with Rdac2 multiplied by `factor`, its units longer at the same width.
+    """Block figures with Rdac2 multiplied by `factor`, its units longer at the same width and count.
 
-    DAC2's charge per pulse goes as 1/Rdac2. The pulse's delay is the distributed RC of the units,
-    whose resistance and capacitance both grow with the length, so it goes as the factor squared.
+    DAC2's charge per pulse goes as 1/Rdac2. The pulse's delay is the distributed RC of the chain,
+    and the joints' wiring, which stays with the unit count, holds most of its capacitance, so the
+    delay is taken to go as the factor.
     """
     if not factor > 0:
         raise loop.BlocksError(f"Rdac2 factor {factor!r} is not positive")
@@ -31,7 +32,7 @@ def scaled(blocks, factor):
     dac = result["dac2"]
     dac["charge_c"] /= factor
     dac["charge_ideal_c"] /= factor
-    dac["delay_s"] *= factor ** 2
+    dac["delay_s"] *= factor
     return result
 
 
@@ -127,7 +128,7 @@ def table(result, sources, clocks, best):
         *[f"``{source}``" + ("," if index < len(sources) - 1 else ".") for index, source in enumerate(sources)],
         f"Each point is the loop model's SNDR at -6 dBFS over {len(HALF[0]) * 2} records of {clocks:,} clocks,",
         "averaged from two sets of eight. The resolution is half the difference of the two sets. Only",
-        "Rdac2 moves: DAC2's charge goes as 1/Rdac2 and its delay as Rdac2 squared. The peaks are each",
+        "Rdac2 moves: DAC2's charge goes as 1/Rdac2 and its delay as Rdac2. The peaks are each",
         f"integrator's differential output, at -6 dBFS and, for int2, at {OVERLOAD_DBFS:g} dBFS.",
         "",
     ]

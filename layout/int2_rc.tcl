@@ -5,17 +5,18 @@ source [file join [file dirname [info script]] draw.tcl]
 
 # SIZES
 set rin_l 50.07                ;# Rin2 unit, 56.4k at 0.35 um
-set rdac_l 52.18               ;# Rdac2 unit, 58.7k at 0.35 um
+set rdac_l 104.36              ;# Rdac2 unit, 117.4k at 0.35 um
 set res_pitch 0.83             ;# the generator's array pitch at 0.35 um
 set cap_side 25.57             ;# with the fringe between plates, 2 units make 2.77 pF
 set cap_gap 4.0
 set track_pitch 0.8
 
-# Rin2 is 8 units and Rdac2 16 units a side. Each block of six holds one unit of each input
-# chain and two of each DAC chain, and the next block swaps the halves. The row is mirrored
-# about its centre, so every chain's centroid sits there, and a dummy closes each end.
-set block_a {inp dacp dacn inn dacn dacp}
-set block_b {inn dacn dacp inp dacp dacn}
+# Rin2 and Rdac2 are 8 units a side. Each block of four holds one unit of each chain, and the
+# next block swaps the halves. The row is mirrored about its centre, so every chain's centroid
+# sits there, and a dummy closes each end. Rdac2's units are twice as long as 16 of half the
+# length would be, because the joints' wiring, about 3 fF each, delays the DAC2 pulse.
+set block_a {inp dacp dacn inn}
+set block_b {inn dacn dacp inp}
 set half [concat $block_a $block_b $block_a $block_b]
 set order [concat dummy $half [lreverse $half] dummy]
 set units [llength $order]

@@ -18,7 +18,7 @@ def test_scaling_known_answers():
     assert doubled["rdac2_ohm"] == pytest.approx(2 * blocks["rdac2_ohm"])
     assert doubled["dac2"]["charge_c"] == pytest.approx(blocks["dac2"]["charge_c"] / 2)
     assert doubled["dac2"]["charge_ideal_c"] == pytest.approx(blocks["dac2"]["charge_ideal_c"] / 2)
-    assert doubled["dac2"]["delay_s"] == pytest.approx(4 * blocks["dac2"]["delay_s"])
+    assert doubled["dac2"]["delay_s"] == pytest.approx(2 * blocks["dac2"]["delay_s"])
     assert doubled["dac1"] == blocks["dac1"]
     assert blocks == tt()
 
