@@ -60,6 +60,16 @@ def overload_figures(run):
         differential = trace[integrator + "p"] - trace[integrator + "n"]
         figures[integrator + "_overload_peak_v"] = float(np.abs(differential[during]).max())
 
+    # Common modes after the return: clocks until each period's mean stays within the start-up band
+    ends, _ = density.period_means(run, trace["int1p"])
+    after = ends > back
+    for integrator in ("int1", "int2"):
+        common = 0.5 * (trace[integrator + "p"] + trace[integrator + "n"])
+        final = density.window_mean(run, common)
+        _, means = density.period_means(run, common)
+        outside = np.flatnonzero(np.abs(means[after] - final) > density.SETTLE_BAND)
+        figures[integrator + "_cm_clocks"] = int(outside[-1] + 1) if len(outside) else 0
+
     _, bits = density.decisions(run)
     ones = int(bits.sum())
     figures["density_err_pct"] = ((2 * ones / run.count - 1) - params["vin_fs"]) * 100

@@ -17,7 +17,7 @@ COLUMNS = ("time", "clk", "dout", "int1p", "int1n", "int2p", "int2n", "up", "dn"
 
 
 def write_run(folder, clocks1=20, clocks2=30, ones=166, cm_excursion=0.3, params=None, columns=COLUMNS,
-              settled=0.2):
+              settled=0.2, cm_after=0):
     """A mod_overload record: each integrator at 1.5 V differential until the return, then falling
     linearly to `settled` V, crossing 0.5 V after the given clocks."""
     folder = Path(folder)
@@ -45,7 +45,7 @@ def write_run(folder, clocks1=20, clocks2=30, ones=166, cm_excursion=0.3, params
         slope = 1.0 / (crossing * PERIOD)
         return np.where(time < back, 1.5, np.maximum(1.5 - slope * (time - back), settled))
 
-    during = (time > back - 128 * PERIOD) & (time < back)
+    during = (time > back - 128 * PERIOD) & (time < back + cm_after * PERIOD)
     common1 = 0.9 - np.where(during, cm_excursion, 0.0)
     common2 = np.full_like(time, 0.9)
     d1, d2 = differential(clocks1), differential(clocks2)
@@ -82,6 +82,15 @@ def test_density_and_excursions(tmp_path):
     assert figures["int1_cm_excursion_v"] == pytest.approx(0.3, abs=1e-6)
     assert figures["int2_cm_excursion_v"] == pytest.approx(0.0, abs=1e-6)
     assert figures["int1_overload_peak_v"] == pytest.approx(1.5)
+    assert figures["int1_cm_clocks"] == 0
+    assert figures["int2_cm_clocks"] == 0
+
+
+def test_common_mode_back_clocks(tmp_path):
+    # int1's common mode stays 0.3 V low for 12 clocks after the return
+    figures = overload.measure(write_run(tmp_path, cm_excursion=0.3, cm_after=12))
+    assert figures["int1_cm_clocks"] == 12
+    assert figures["int2_cm_clocks"] == 0
 
 
 def test_recovery_at_the_return(tmp_path):
