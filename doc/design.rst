@@ -47,8 +47,10 @@ Blocks
 ------
 
 Every leaf is an xschem schematic under xschem/ with the reason for each size beside the device. The
-levels above (integ1, integ2, lahmon) are hand-written SPICE under spice/ and carry the estimated wire
-loads, so that the leaves stay clean for layout versus schematic. Every poly resistor is res_high_po at
+levels above (integ1, integ2, lahmon) are hand-written SPICE under spice/ and hold connectivity alone.
+The estimated loads of the wires between cells sit in spice/wires.spice, and each bench places them on
+the nets it sees (hierarchical names such as xdut.int1p for a whole modulator), because a plain
+capacitor has no match in an extracted layout (review case X4). Every poly resistor is res_high_po at
 one of the kit's drawn widths (0.35, 0.69 or 1.41 µm here), made of equal units so that matched halves
 can be interdigitated, and every MIM unit is at most 30 µm a side.
 
@@ -61,30 +63,33 @@ can be interdigitated, and every MIM unit is at most 30 µm a side.
    * - ota1
      - two-stage Miller OTA, nfet_01v8_lvt pair, PMOS loads, resistive CMFB, Miller C with nulling R,
        5-bit PMOS trim array fed from the tail's own finger
-     - vdd vss inp inn outp outn vcm ibias trim4 … trim0
+     - vdd vss inp inn outp outn vcm ibias trim4 … trim0 pd pdb
    * - ota2
      - ota1's topology scaled down, no trim
-     - vdd vss inp inn outp outn vcm ibias
+     - vdd vss inp inn outp outn vcm ibias pd pdb
    * - int1_rc
      - Rin1 (8 units of 56.4 kΩ, res_high_po 1.41 µm), Rdac1 (4 of the same units), Ci1 (8 units of
        23.32 µm, with the drawn fringe 9.22 pF), both sides
      - inp inn dacp dacn sump sumn outp outn vss
    * - int2_rc
-     - Rin2 (8 units of 56.4 kΩ) and Rdac2 (16 units of 58.7 kΩ), both res_high_po 0.35 µm so that
-       their poly capacitance doesn't delay the DAC2 pulse, Ci2 (2 units of 26.16 µm), both sides
+     - Rin2 (8 units of 56.4 kΩ) and Rdac2 (8 units of 117.4 kΩ), both res_high_po 0.35 µm so that
+       their poly capacitance doesn't delay the DAC2 pulse, Ci2 (2 units of 25.57 µm, with the drawn
+       fringe 2.77 pF), both sides
      - inp inn dacp dacn sump sumn outp outn vss
    * - dac_sw
      - transmission gates from each DAC node to vrefp and vrefn, and the rz short
      - vdd vss vrefp vrefn dacp dacn up upb dn dnb rz rzb
    * - comp
-     - StrongARM latch with a NAND SR latch
+     - StrongARM latch with a NAND SR latch, clocked by rzlogic's clkc
      - vdd vss inp inn clk q qb
    * - rzlogic
-     - non-overlapping rz and pulse phases from clk and q, dout buffer
-     - vdd vss clk q up upb dn dnb rz rzb dout
+     - non-overlapping rz and pulse phases from clk and q, dout buffer, the comparator's clock, clk
+       gated by pd at the head of each path
+     - vdd vss clk q up upb dn dnb rz rzb dout pd clkc
    * - bias
-     - ibias mirrors to both OTAs, vcm from a res_high_po divider between the references
-     - vdd vss ibias vrefp vrefn vcm ib_ota1 ib_ota2
+     - ibias mirrors to both OTAs, vcm from a res_high_po divider between the references, the pin
+       switch and pdb
+     - vdd vss ibias vrefp vrefn vcm ib_ota1 ib_ota2 pd pdb
 
 The int_rc leaves carry a vss port for the substrate under the poly resistors. The bias block has no
 comparator output, because the StrongARM draws no static current.
@@ -116,6 +121,9 @@ Top-level ports
    * - trim4 … trim0
      - input
      - static offset code, offset binary, code 16 gives no correction
+   * - pd
+     - input
+     - power-down, 1.8 V CMOS, high = off
    * - dout
      - output
      - bitstream, valid from 20 ns after each rising clk edge
@@ -141,15 +149,91 @@ the least offset. It then measures the offset at that code at the corner's own t
 A DC servo in the testbench feeds integrator 1's output back to the input, so each measurement is one
 operating point.
 
+Power-down
+----------
+
+The pin pd (1.8 V CMOS, high = off) stops every current path, and the clock may keep running. The
+bias block derives pdb with one inverter and hands it to both OTAs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - With pd high
+   * - bias
+     - the pin switch MSI opens the host's ibias pin, MSD pulls the diode's gate to vss and MSP the PMOS
+       mirror's gate to vdd, so ib_ota1 and ib_ota2 carry nothing; MSV opens the vcm divider at its
+       vrefn end, and vcm rises to vrefp
+   * - ota1, ota2
+     - NMOS pulls (0.42/0.15 µm) take ibias, cm_gate, outp and outn (and ota1's sink_bias) to vss; PMOS
+       pulls (0.42/0.18 µm) take load_bias, cm_error, first_p and first_n (and ota1's unit_bias) to vdd
+   * - rzlogic
+     - clk enters through a NOR with pd on the pulse path, which then rests in its rz phase (rz on, up
+       and dn off), and through a NAND with pd's inverse on the comparator's clock, which stays low;
+       dout is a NOR of the latch and pd, so it is low
+   * - comp
+     - held in reset by its clock
+   * - dac_sw
+     - unchanged: rz joins the DAC resistors' ends, so no reference current flows
+
+Every node is held. Each integrator's outputs sit at vss and its summing nodes follow the input
+through Rin, so the wake-up starts from one state however long pd lasted. The slowest held node is the
+summing node of integrator 1, which settles through Rin1 ‖ Rdac1 into Ci1 in about 7 µs, so mod_pd holds
+pd for 15 µs before it falls.
+
+The pulls and the clock gates leave leakage alone, and at ff, 85 °C and 1.98 V the leakage of 0.15 µm
+PMOS set the current: 57 nA/µm against 1.4 nA/µm at 0.18 µm and 47 pA/µm for a 0.15 µm NMOS. Every
+PMOS of rzlogic, the comparator's latch and buffer PMOS, and every PMOS pull are therefore 0.18 µm
+long (design notes, Power-down). The comparator's own clock now passes through rzlogic, so the
+decision time (comp_decide, dout_valid) is read from the top's clk.
+
+mod_pd runs the whole modulator from the supply ramp with pd high and clk running, reads the current
+from vdd, vrefp and vrefn over the last 8 clocks of power-down, each source by its size, then lets pd
+fall a quarter period after a rising edge. It gives the wake-up time, judged as start-up is, and the
+ones density of the 256 clocks after 32 that follow, at 0.3 FS (project rows pd_current, wake_up and
+wake_density). The rzlogic bench also holds its block in power-down with clk running and checks the
+held levels and its own current (rzlogic_pd_held, rzlogic_pd_current). mod_dc checks at every counted
+clock that dout equals the polarity of the DAC pulse that follows (dout_pulse, review case X2).
+
+Overload
+--------
+
+mod_overload drives +1.25 FS for 64 clocks from edge 16, then -1.25 FS for 64 clocks, then 0.3 FS. It
+prints the clocks from the return until both integrators' differential outputs stay within ±0.5 V
+(overload_recovery, at most 64, review case X3) and the ones-density error of the 256 clocks counted
+from the 64th clock after the return (overload_density). We do not reset the integrators on runs of
+equal bits, because a valid input near full scale gives runs of a hundred or more.
+
+During the overload both OTAs leave their linear range, and each differential output reaches 1.5 V to
+2 V. Each CMFB keeps working through it: the output common modes move by at most a few tens of
+millivolts for int1 and about a hundred for int2 (int1_cm_excursion_v, int2_cm_excursion_v), and the
+bench prints how many clocks each takes after the return to stay within 10 mV of its final value
+(int1_cm_clocks, int2_cm_clocks). Neither CMFB locks up at a rail, because each error amplifier sets the
+whole tail and the resistive sense keeps the average of the two outputs in its input range while one
+output sits at a rail.
+
+Supply rejection
+----------------
+
+A fully differential integrator rejects the supply only as far as its halves match. The AC bench psrr
+closes integrator 1 at DC through 1 GH (ota1 and int1_rc extracted, the DACs in rz through the real
+rzlogic with clk high, the bias and integrator 2 as in the modulator) and runs two analyses: the input
+driven differentially, then the supply. The rejection is the first gain over the second, the ripple
+referred to the modulator's input. It runs over the 30 fixed mismatch seeds at tt (psrr_mismatch,
+every sample at 60 dB or more at 1 kHz) and without mismatch at every corner, where the drawn layout's
+own asymmetry shows (psrr). ``make psrr-curve`` draws the curve at tt for the datasheet.
+
 Layout
 ------
 
-Integrator 1 is drawn as two cells, ota1 and int1_rc, each by a short Magic Tcl script under layout/
-(``make layout`` writes build/layout/CELL.gds). The scripts place the PDK's own device generators and
-join them with straight metal. Every size and finger count is a named value at the top of its script,
-and every position is computed from those values, so a resize is an edit and a rerun. The rows of
-signoff/lahmon.toml that use either cell simulate its extracted netlist, and spice/integ1.spice keeps
-estimated loads only for the wires between the cells and to integrator 2.
+Every leaf but comp and rzlogic is drawn, each by a short Magic Tcl script under layout/ (``make layout``
+writes build/layout/CELL.gds). The scripts place the PDK's own device generators and join them with
+straight metal. Every size and finger count is a named value at the top of its script, and every
+position is computed from those values, so a resize is an edit and a rerun. The units, rectangles,
+vias and device placement that every script needs sit in layout/draw.tcl; placement and wiring stay in
+each script. Every row of signoff/lahmon.toml that uses a drawn cell simulates its extracted netlist.
+Each drawn group also has a configuration of kind analog that holds its cells to DRC, LVS and one row
+on the group alone: integ1 (ota1_gain), integ2 (ota2_pm), dac (dac_cell_switch) and bias (vcm_error).
 
 .. list-table::
    :header-rows: 1
@@ -158,26 +242,62 @@ estimated loads only for the wires between the cells and to integrator 2.
      - Area (µm²)
      - Matching
    * - ota1
-     - 66,055
+     - 66,923
      - Input pair in one row of two-finger groups around shared drains, ABBA, with a dummy at each end.
        Loads interdigitated (A BB AA BB AA B). Every ibias mirror finger is the same 4/8 device. Trim
        units in a 7 x 8 array ringed by dummies, each bit symmetric about both axes, the always-on unit
-       and bit 0 at the centre.
+       and bit 0 at the centre. The power-down pulls on first_p, first_n, outp and outn are drawn as
+       mirrored pairs.
+   * - ota2
+     - 39,838
+     - Input pair ABBA with its fingers on their own diffusion and a dummy at each end, loads
+       interdigitated (A BB A), pulls mirrored as in ota1.
    * - int1_rc
      - 54,626
      - The 24 resistor units of both halves of Rin1 and Rdac1 in one row, mirrored about its centre, with
        a dummy at each end. Ci1 in four rows of four units, p n n p, so both halves share one centroid.
+   * - int2_rc
+     - 11,077
+     - The 32 units of Rin2 and Rdac2 in one row of blocks of four (one unit of each chain, halves swapped
+       in the next block), mirrored about its centre, with a dummy at each end. Ci2 in one column p n n p.
+   * - dac_sw
+     - 1,800
+     - The four reference gates mirrored about the cell's centre, each meeting its reference bus and its
+       DAC bus at the same distance, the rz gate at the centre between the DAC buses. One cell, placed
+       twice.
+   * - bias
+     - 20,030
+     - PMOS mirror as dummy, MP1 MP0 MP2 MP2 MP0 MP1, dummy in drain-sharing pairs, so the three share
+       one centroid; NMOS mirror dummy, MN0 MN1 MN1 MN0, dummy. The 16 divider units in one row with a
+       dummy at each end and vcm from the centre joint.
 
-The areas are those of ``signoff run signoff/integ1.toml`` at commit 798dfc0. The first-stage nets of ota1 run on metal3 channels across the cell and carry about 180 fF each, and
-the Cc units gain 0.08 pF of fringe, so Cc is drawn 4.5 % small to land on 1.82 pF. Ci1 is drawn the
-same way. The labels of ota1's top cell are its ports and the four nets that the testbenches probe
-(tail, cm_gate, cm_sense, cm_error).
+The areas are those that signoff printed for each configuration in the CI run that the README names.
+The first-stage nets of ota1 run on metal3 channels across the cell and carry about 180 fF each, and
+the Cc units gain 0.08 pF of fringe, so Cc is drawn 4.5 % small to land on 1.82 pF. Ci1 and Ci2 are
+drawn the same way. ota2's Cc was not trimmed, and about 47 fF of fringe between its outputs and the
+nulling resistors' ends costs it 5 % to 7 % of unity gain and 4° to 6° of phase margin against the
+schematic, still well inside its rows. Rdac2's units are 104.36 µm long, twice what 16 units a side
+would be, because the drawn joints, about 3 fF each, tripled the DAC2 pulse's delay with 16 (5.4 ns on
+the schematic, 13.6 ns drawn, 9.3 ns with 8 units, tt, design notes). The labels of ota1's top cell are
+its ports and the four nets that the testbenches probe (tail, cm_gate, cm_sense, cm_error).
 
 .. image:: ota1_layout.png
    :width: 45 %
 
 .. image:: int1_rc_layout.png
    :width: 45 %
+
+.. image:: ota2_layout.png
+   :width: 30 %
+
+.. image:: int2_rc_layout.png
+   :width: 30 %
+
+.. image:: dac_sw_layout.png
+   :width: 30 %
+
+.. image:: bias_layout.png
+   :width: 30 %
 
 The pictures are drawn from the built GDS by layout/picture.py (``make pictures``).
 
