@@ -10,6 +10,9 @@ from pathlib import Path
 CONFIGURATIONS = (
     (("signoff/lahmon.limits.toml", "signoff/lahmon.toml"), "build/signoff/lahmon/spec/values.csv"),
     (("signoff/integ1.limits.toml",), "build/signoff/integ1/spec/values.csv"),
+    (("signoff/integ2.limits.toml",), "build/signoff/integ2/spec/values.csv"),
+    (("signoff/dac.limits.toml", "signoff/dac.toml"), "build/signoff/dac/spec/values.csv"),
+    (("signoff/bias.limits.toml", "signoff/bias.toml"), "build/signoff/bias/spec/values.csv"),
 )
 ORIGINS = {"model.": "model", "trim_bench.": "Icarus", "trim_flow.": "OpenROAD flow"}
 OUTPUT = Path("doc/datasheet_results.rst")

@@ -15,7 +15,7 @@ FACTORS = (0.8, 0.85, 0.9, 0.95, 1.0, 1.1)  # Rdac2 against the drawn value
 HALF = (tuple(range(0, 8)), tuple(range(8, 16)))  # two sets of records, for the resolution
 OVERLOAD_DBFS = -2.0
 SWING_6DB = 0.5  # V, each integrator at -6 dBFS (design review, R4)
-SWING_2DB = 0.8  # V, int2 at -2 dBFS
+SWING_2DB = 0.8  # V, each integrator at -2 dBFS
 
 
 def scaled(blocks, factor):
@@ -62,7 +62,7 @@ def point(blocks, factor, clocks=loop.CLOCKS):
 
 def within_swings(row):
     return (row["int1_peak_v"] <= SWING_6DB and row["int2_peak_v"] <= SWING_6DB
-            and row["int2_peak_2db_v"] <= SWING_2DB)
+            and row["int1_peak_2db_v"] <= SWING_2DB and row["int2_peak_2db_v"] <= SWING_2DB)
 
 
 def _job(arguments):
@@ -129,7 +129,8 @@ def table(result, sources, clocks, best):
         f"Each point is the loop model's SNDR at -6 dBFS over {len(HALF[0]) * 2} records of {clocks:,} clocks,",
         "averaged from two sets of eight. The resolution is half the difference of the two sets. Only",
         "Rdac2 moves: DAC2's charge goes as 1/Rdac2 and its delay as Rdac2. The peaks are each",
-        f"integrator's differential output, at -6 dBFS and, for int2, at {OVERLOAD_DBFS:g} dBFS.",
+        f"integrator's differential output, at -6 dBFS and at {OVERLOAD_DBFS:g} dBFS, held to {SWING_6DB:g} V and",
+        f"{SWING_2DB:g} V by review case R4.",
         "",
     ]
     for corner, rows in result.items():
@@ -143,7 +144,7 @@ def table(result, sources, clocks, best):
             "     - resolution (dB)",
             "     - quantization (V²)",
             "     - int1, int2 peak at -6 dBFS (V)",
-            f"     - int2 peak at {OVERLOAD_DBFS:g} dBFS (V)",
+            f"     - int1, int2 peak at {OVERLOAD_DBFS:g} dBFS (V)",
         ]
         for row in rows:
             lines += [
@@ -153,7 +154,7 @@ def table(result, sources, clocks, best):
                 f"     - {row['resolution_db']:.2f}",
                 f"     - {row['quantization_v2']:.2e}",
                 f"     - {row['int1_peak_v']:.2f}, {row['int2_peak_v']:.2f}",
-                f"     - {row['int2_peak_2db_v']:.2f}",
+                f"     - {row['int1_peak_2db_v']:.2f}, {row['int2_peak_2db_v']:.2f}",
             ]
         lines.append("")
     factor, worst = best
@@ -185,7 +186,7 @@ def main(argv=None):
         for row in rows:
             print(f"{corner} Rdac2 x {row['factor']:.2f} (k2/k1 {row['k2_k1']:.2f}): sndr_db = {row['sndr_db']:.2f} "
                   f"+- {row['resolution_db']:.2f}, peaks {row['int1_peak_v']:.2f} {row['int2_peak_v']:.2f} "
-                  f"{row['int2_peak_2db_v']:.2f}")
+                  f"{row['int1_peak_2db_v']:.2f} {row['int2_peak_2db_v']:.2f}")
     best = best_factor(result)
     folder = Path(arguments.doc)
     picture(result, folder / "k2_sweep.png")

@@ -36,8 +36,9 @@ def test_factor_must_be_positive(factor):
         k2_sweep.scaled(tt(), factor)
 
 
-def row(factor, sndr, peak1=0.3, peak2=0.3, peak2_loud=0.6):
-    return {"factor": factor, "sndr_db": sndr, "int1_peak_v": peak1, "int2_peak_v": peak2, "int2_peak_2db_v": peak2_loud}
+def row(factor, sndr, peak1=0.3, peak2=0.3, peak2_loud=0.6, peak1_loud=0.5):
+    return {"factor": factor, "sndr_db": sndr, "int1_peak_v": peak1, "int2_peak_v": peak2,
+            "int1_peak_2db_v": peak1_loud, "int2_peak_2db_v": peak2_loud}
 
 
 def test_best_factor_takes_the_worst_corner_in_both_orders():
@@ -52,6 +53,11 @@ def test_best_factor_skips_a_swing_beyond_r4():
     assert k2_sweep.best_factor(result) == (1.0, 79.5)
     result["a"][1]["int1_peak_v"] = 0.51
     assert k2_sweep.best_factor(result) == (None, float("-inf"))
+
+
+def test_best_factor_skips_int1_beyond_r4_at_the_louder_input():
+    result = {"a": [row(0.9, 85.0, peak1_loud=0.81), row(1.0, 80.0)]}
+    assert k2_sweep.best_factor(result) == (1.0, 80.0)
 
 
 def test_bad_blocks_fail():
