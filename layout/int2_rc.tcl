@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] draw.tcl]
 
 # SIZES
 set rin_l 50.07                ;# Rin2 unit, 56.4k at 0.35 um
-set rdac_l 104.36              ;# Rdac2 unit, 117.4k at 0.35 um
+set rdac_l 88.71               ;# Rdac2 unit, 99.8k at 0.35 um
 set res_pitch 0.83             ;# the generator's array pitch at 0.35 um
 set cap_side 25.57             ;# with the fringe between plates, 2 units make 2.77 pF
 set cap_gap 4.0
