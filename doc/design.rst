@@ -10,8 +10,9 @@ Loop
 ----
 
 With the pulse in [T/2, T], the loop filter k1/(sT)² + k2/(sT) gives the sampled NTF (1 - z⁻¹)² for
-k1 = 2 and k2 = 3.5. The quantizer has one bit, so only k2/k1 matters, and we take 2.0 for margin at
-the fast corner.
+k1 = 2 and k2 = 3.5. The quantizer has one bit, so only k2/k1 matters. The plan took 2.0 for margin at
+the fast corner. Once every leaf was drawn, the loop model chose 2.36 over the four corners within the
+swings of review case R4 (Rdac2 choice, below), so Rdac2 is 0.85 of its first value.
 
 .. list-table::
    :header-rows: 1
@@ -29,8 +30,8 @@ the fast corner.
      - 0.4
      - Rin2 = 451 kΩ, Ci2 = 2.77 pF
    * - a2 = 1/(fs 2 Rdac2 Ci2)
-     - 0.096
-     - Rdac2 = 939.6 kΩ = 2.083 Rin2, so k2/k1 = a2/(a1 c1) = 2.0
+     - 0.113
+     - Rdac2 = 798.6 kΩ = 1.77 Rin2, so k2/k1 = a2/(a1 c1) = 2.36
 
 The ones density is (1 + vin/FS)/2 with FS = 1 V. It depends only on Rdac1/Rin1, the references and the
 pulse width, never on RC. The pulse width is the clock's low time, so FS scales as 2(1 - D) for a clock
@@ -72,7 +73,7 @@ can be interdigitated, and every MIM unit is at most 30 µm a side.
        23.32 µm, with the drawn fringe 9.22 pF), both sides
      - inp inn dacp dacn sump sumn outp outn vss
    * - int2_rc
-     - Rin2 (8 units of 56.4 kΩ) and Rdac2 (8 units of 117.4 kΩ), both res_high_po 0.35 µm so that
+     - Rin2 (8 units of 56.4 kΩ) and Rdac2 (8 units of 99.8 kΩ), both res_high_po 0.35 µm so that
        their poly capacitance doesn't delay the DAC2 pulse, Ci2 (2 units of 25.57 µm, with the drawn
        fringe 2.77 pF), both sides
      - inp inn dacp dacn sump sumn outp outn vss
@@ -276,9 +277,9 @@ The first-stage nets of ota1 run on metal3 channels across the cell and carry ab
 the Cc units gain 0.08 pF of fringe, so Cc is drawn 4.5 % small to land on 1.82 pF. Ci1 and Ci2 are
 drawn the same way. ota2's Cc was not trimmed, and about 47 fF of fringe between its outputs and the
 nulling resistors' ends costs it 5 % to 7 % of unity gain and 4° to 6° of phase margin against the
-schematic, still well inside its rows. Rdac2's units are 104.36 µm long, twice what 16 units a side
-would be, because the drawn joints, about 3 fF each, tripled the DAC2 pulse's delay with 16 (5.4 ns on
-the schematic, 13.6 ns drawn, 9.3 ns with 8 units, tt, design notes). The labels of ota1's top cell are
+schematic, still well inside its rows. Rdac2 is 8 units a side rather than 16 of half the length,
+because the drawn joints, about 3 fF each, tripled the DAC2 pulse's delay with 16 (5.4 ns on the
+schematic, 13.6 ns drawn, 9.3 ns with 8 units, at tt before Rdac2 was reduced; design notes). The labels of ota1's top cell are
 its ports and the four nets that the testbenches probe (tail, cm_gate, cm_sense, cm_error).
 
 .. image:: ota1_layout.png

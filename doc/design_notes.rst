@@ -351,4 +351,16 @@ Layout
   before Magic runs and stops when none is written.
 - **LVS compares resistor lengths.** LVS sums each series chain of res_high_po and compares the total,
   so the Rdac2 unit-length fault fails lvs in a kind-analog configuration as well as the sndr row.
+- **The drawn int2_rc tripled DAC2's delay.** With int2_rc extracted, the charge centroid of the DAC2
+  pulse lagged the ideal pulse by 13.6 ns at tt against 5.4 ns on the schematic (model bench, commit
+  741cb3e, with only int2_rc swapped back to its schematic for the second figure), and the model's
+  SNDR at tt fell from 80.7 dB to 79.3 dB. Each 0.35 µm unit carries about 0.9 fF of its own poly
+  capacitance, and each drawn joint between units (heads, stubs past the tap ring and a metal2 track)
+  about 3 fF, so the 15 joints of a chain held three quarters of its capacitance. Rdac2 is now 8
+  units a side of twice the length, which gave 9.3 ns at tt before Rdac2 was reduced, and the SNDR at
+  tt 80.6 dB (commit e03c49c).
+- **int2 beyond review case R4 at -2 dBFS at ff_hot.** With Rdac2 at its first value the loop model put
+  int2's peak at 1.07 V at -2 dBFS at ff_hot, where the RC spread lowers k2/k1 to 1.59, against the
+  0.8 V of R4; at -6 dBFS it was 0.62 V. The Rdac2 sweep holds both integrators to R4 at both
+  amplitudes, and Rdac2 at 0.85 of that value gives 0.51 V and 0.67 V there (Rdac2 choice).
 
