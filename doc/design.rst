@@ -559,6 +559,32 @@ step's own spread over the corners, and it would move the drawn cell for no row'
 show that with the SNDR alone the first integrator is overbuilt by more than a factor of ten in gm;
 the 12 MHz row is what holds it.
 
+Rdac2 choice
+~~~~~~~~~~~~
+
+``make k2-sweep`` (lahmon/k2_sweep.py) scales Rdac2 in each corner's blocks.json, every other figure
+held: DAC2's charge goes as 1/Rdac2, and its delay as Rdac2, because the drawn joints hold most of the
+chain's capacitance and stay with the unit count. Each point is 16 records of 65,536 clocks, and the
+half difference of two sets of eight gives the resolution, 0.3 dB or better at every point. The
+integrators' peaks are read at -6 dBFS and -2 dBFS and held to review case R4 (0.5 V and 0.8 V). We ran
+it on the model bench's block figures at commit e03c49c, with int2_rc drawn in 8 units a side and
+Rdac2 at 939.6 kΩ (doc/k2_sweep.rst).
+
+- At that Rdac2, ff_hot had the least SNDR, 79.1 dB, because the RC spread lowers k2/k1 to 1.59 there,
+  and int2 reached 1.07 V at -2 dBFS, beyond R4.
+- Lower Rdac2 raises ff_hot and lowers ss_hot, where k2/k1 is already 2.6. At 0.85 of the value the
+  worst corner is ss_hot at 79.1 dB, ff_hot gains 1.1 dB, and both integrators stay within R4 at every
+  corner (int2 0.67 V at -2 dBFS at ff_hot). At 0.9 ff_hot's int2 reaches 0.85 V.
+
+Rdac2 is therefore 0.85 of its first value, 798.6 kΩ, so k2/k1 is 2.36 at nominal RC. The worst SNDR
+does not move, and the stretch row stays about 1 dB short at the worst corner; the gain is the swing
+margin at ff_hot. The first look at the block figures of the CI run before any leaf but integrator 1
+was drawn had promised about 1 dB at ff_hot from 10 % less Rdac2. That is what ff_hot gained, but the
+delay that the drawn int2_rc added moved the optimum and ss_hot loses what ff_hot wins.
+
+.. image:: k2_sweep.png
+   :width: 60 %
+
 Long record on transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
