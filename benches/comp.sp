@@ -48,7 +48,9 @@ xrc2 cm cm dacp2 dacn2 cm cm cm cm vss int2_rc
 .control
 set num_threads=1
 save vdd clk q qb dout track i(vddc)
-tran 0.25n 11.1u
+* A 2 ns ceiling on the step, where the print step alone held it at 0.25 ns: the step control still
+* follows every edge, the figures moved by 1 ps at tt, and a run takes a quarter of the time.
+tran 0.25n 11.1u 0 2n
 
 * DECISIONS
 * Cycles 15, 17, 18, 19 and 21 take 1 mV of the sign opposite to the last decision, so q toggles at

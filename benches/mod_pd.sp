@@ -1,11 +1,10 @@
-* Lahmon mod_pd: power-down with the clock running from the supply ramp, then wake-up at 0.3 FS
+* Lahmon mod_pd: power-down with the clock running from the supply ramp, then wake-up at a DC input vin_fs
 
 .include benches/host.sp
 
 * pd falls a quarter period after rising edge 30, in the clock's high phase. The held nodes
 * settle within about 7 us (Rin1 || Rdac1 into Ci1), so 15 us of power-down reaches their rest.
 .param pd_on=1 pd_hold=15.125u
-.param vin_fs=0.3
 .param vdiff={vin_fs*1.0}
 .csparam vin_fs={vin_fs}
 .csparam pd_fall={tramp+pd_hold}

@@ -188,11 +188,13 @@ PMOS of rzlogic, the comparator's latch and buffer PMOS, and every PMOS pull are
 long (design notes, Power-down). The comparator's own clock now passes through rzlogic, so the
 decision time (comp_decide, dout_valid) is read from the top's clk.
 
-mod_pd runs the whole modulator from the supply ramp with pd high and clk running, reads the current
-from vdd, vrefp and vrefn over the last 8 clocks of power-down, each source by its size, then lets pd
-fall a quarter period after a rising edge. It gives the wake-up time, judged as start-up is, and the
-ones density of the 256 clocks after 32 that follow, at 0.3 FS (project rows pd_current, wake_up and
-wake_density). The rzlogic bench also holds its block in power-down with clk running and checks the
+The agree bench runs the whole modulator from the supply ramp with pd high and clk running
+(benches/mod_pd.sp), reads the current from vdd, vrefp and vrefn over the last 8 clocks of
+power-down, each source by its size, then lets pd fall a quarter period after a rising edge. It gives
+the wake-up time, judged as start-up is, and the ones density of the 256 clocks after 32 that follow,
+at 0.3 FS (project rows pd_current, wake_up and wake_density). The same run serves the model's
+agreement (Loop model, Agreement with the transistors), so each corner costs one whole-modulator run
+for all four rows. The rzlogic bench also holds its block in power-down with clk running and checks the
 held levels and its own current (rzlogic_pd_held, rzlogic_pd_current). mod_dc checks at every counted
 clock that dout equals the polarity of the DAC pulse that follows (dout_pulse, review case X2).
 
@@ -525,13 +527,16 @@ ten either way, so this was left.
 Agreement with the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The bench ``agree`` (benches/agree.sp, lahmon/agree.py) runs the whole modulator at 0.3 FS, reads int1,
-int2 and the decision at clock 32, and starts the loop model there (``loop.agree``) with the passives
-measured at the corner in the same deck. The model then counts the same 256 clocks as the transistors
-(review case R1). Its OTAs, comparator and DACs are ideal, because the count depends on them only
-through offsets and charge per pulse, which their own rows hold within 0.3 %. With ``signoff sim`` at
-commit 224360a the two counts were equal at every corner (166, 167, 167 and 166 ones at ss_cold, tt,
-ss_hot and ff_hot), so density_diff_pct read 0.
+The command bench ``agree`` (lahmon/agree.py) first measures the block figures at the corner, as the
+model bench does but without the noise decks and the swing sweeps, because its 256 clocks run
+noiseless and the loop reads no swing. It then runs the whole modulator (benches/mod_pd.sp) at 0.3 FS
+from a power-down, reads int1, int2 and the decision at clock 32 after the wake-up, and starts the same
+loop model there (``loop.agree``) with those figures: finite OTAs with their cubic terms and limits,
+the comparator's offset and hysteresis, and each DAC's charge and delay (review cases R1 and Y4). The
+model then counts the same 256 clocks as the transistors. The count depends on the integrators'
+state at clock 32, not on how it was reached, so the power-down before it does not bias the
+comparison. In the CI run that the README names the two counts differed by one at most
+(model_agreement within ±0.78 %FS at every corner).
 
 gm choice
 ~~~~~~~~~

@@ -1,4 +1,4 @@
-"""Ones density of the loop model against the transistors, both started from the same state at clock 32."""
+"""Power-down, wake-up and the loop model against the transistors, from one whole-modulator run."""
 
 import os
 import sys
@@ -6,11 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
-from lahmon import blocks, density, loop, wrdata
+from lahmon import blocks, density, loop, powerdown, wrdata
 from lahmon.density import MeasureError
 
 AGREE_COLUMNS = ("time", "clk", "dout", "int1p", "int1n", "int2p", "int2n")
-DECK = Path(__file__).resolve().parents[1] / "benches" / "agree.sp"
+DECK = Path(__file__).resolve().parents[1] / "benches" / "mod_pd.sp"
 
 
 # TRANSISTORS
@@ -34,7 +34,10 @@ def modulator_deck(header, netlist, vin_fs, deck=DECK):
 
 def measure(folder, figures):
     """Compare the transistors' count in folder with the loop model run on the block figures."""
-    run = density.load(folder, AGREE_COLUMNS)
+    return compare(density.load(folder, AGREE_COLUMNS), figures)
+
+
+def compare(run, figures):
     x1, x2, bits = start_state(run)
     ones = int(bits.sum())
     ones_model = loop.agree(figures, run.params["vin_fs"], x1, x2, int(bits[0]), run.count)
@@ -48,7 +51,8 @@ def measure(folder, figures):
 
 
 def bench():
-    """The block figures at the corner without the noise decks, then the modulator, then the comparison."""
+    """The block figures at the corner without the noise decks, then the modulator from a power-down,
+    then its power-down figures and the comparison over the 256 clocks after 32 that follow the wake-up."""
     setting = blocks.environment()
     try:
         vin_fs = float(os.environ["SIGNOFF_VIN_FS"])
@@ -62,7 +66,9 @@ def bench():
     if params.exists():
         params.unlink()
     blocks.run_deck(folder, "modulator", deck, [density.TRACE], timings, search=os.getcwd())
-    result = measure(folder, figures)
+    run = powerdown.load(folder)
+    result = powerdown.pd_figures(run)
+    result.update(compare(run, figures))
     for name in ("rin1_ohm", "rdac1_ohm", "rin2_ohm", "rdac2_ohm"):
         result[name.replace("_ohm", "_kohm")] = figures[name] / 1e3
     for name in ("ci1_f", "ci2_f"):

@@ -864,7 +864,7 @@ cdout dout 0 50f
 set wr_singlescale
 set wr_vecnames
 save inp inn q
-tran 5n {stop} 0 0.25n
+tran 5n {stop} 0 2n
 let vid = v(inp) - v(inn)
 let decision = v(q)
 linearize vid decision
@@ -916,8 +916,8 @@ wrdata dac.txt dac1 dac2
 
 # MEASUREMENTS
 
-def measure_sweeps(setting, cell, timings):
-    """gm_out, g3, iout_max, rout, offset and swing of one OTA from DC sweeps of its port currents."""
+def measure_sweeps(setting, cell, timings, with_swing=True):
+    """gm_out, g3, iout_max, rout, offset and, with_swing, the swing of one OTA from DC sweeps."""
     folder = setting["folder"]
     common = {"includes": setting["includes"], "host": HOST.format(), "cell": cell, "pins": OTA_PINS[cell]}
 
@@ -948,6 +948,11 @@ def measure_sweeps(setting, cell, timings):
     gm, g3 = cubic_fit(vid, iout, offset, fitted)
     rout = output_resistance(column(rout_table, "v-sweep", cell), column(rout_table, "iout", cell))
 
+    figures = {"gm_out_s": gm, "g3_a_per_v3": g3, "fit_span_v": fitted, "iout_max_a": limit, "rout_ohm": rout,
+               "offset_v": offset}
+    if not with_swing:
+        return figures
+
     # OUTPUTS FREE WITH THE DC LOAD
     # The span would take a linear output with the OTA's own rout to SWING_REACH. The load only
     # lowers the gain, and the rails stop the output well before that.
@@ -959,10 +964,8 @@ def measure_sweeps(setting, cell, timings):
     deck = SWEEP_DECK.format(what="outputs free with the DC load", outputs=FREE[cell].format(**setting),
                              analyses=analyses, **common)
     free = run_deck(folder, f"{cell}_free", deck, [f"{cell}_free.txt"], timings)[f"{cell}_free.txt"]
-    output_swing = swing(column(free, "v-sweep", cell), column(free, "vout", cell))
-
-    return {"gm_out_s": gm, "g3_a_per_v3": g3, "fit_span_v": fitted, "iout_max_a": limit, "rout_ohm": rout,
-            "offset_v": offset, "swing_v": output_swing}
+    figures["swing_v"] = swing(column(free, "v-sweep", cell), column(free, "vout", cell))
+    return figures
 
 
 def measure_loops(setting, timings):
@@ -1055,8 +1058,9 @@ def measure_dac(setting, rdac, timings):
 def measure(folder, timings=None, noise=True):
     """Simulate every block at the corner, write blocks.json in folder and return the figures.
 
-    timings, if given, receives each deck's run time in seconds. With noise off the noise decks are
-    not run and the OTAs' noise densities are written as zero, for a loop that runs noiseless.
+    timings, if given, receives each deck's run time in seconds. With noise off the noise decks and
+    the swing sweeps are not run, the OTAs' noise densities are written as zero and their swing is
+    left out, for a loop that runs noiseless and reads no swing.
     """
     setting = environment()
     setting["folder"] = folder
@@ -1071,7 +1075,7 @@ def measure(folder, timings=None, noise=True):
         figures = dict(loops[cell])
         figures["cc_f"] = passives[f"cc{number}_f"]
         figures["gm_s"] = 2 * math.pi * figures["ugbw_hz"] * figures["cc_f"]
-        figures.update(measure_sweeps(setting, cell, timings))
+        figures.update(measure_sweeps(setting, cell, timings, with_swing=noise))
         if noise:
             figures.update(measure_noise(setting, cell, rc, wires, resistor_noise(rin, rdac, setting["temp"]), timings))
         else:

@@ -1,4 +1,4 @@
-"""Power-down current, wake-up and the ones density after it, from the mod_pd bench."""
+"""Power-down current, wake-up and the ones density after it, from a run of benches/mod_pd.sp."""
 
 import numpy as np
 
@@ -65,7 +65,3 @@ def pd_figures(run):
 
 def measure(folder):
     return pd_figures(load(folder))
-
-
-if __name__ == "__main__":
-    density.main(measure, "powerdown")

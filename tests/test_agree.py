@@ -118,3 +118,13 @@ def test_bench_needs_the_input(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_VIN_FS", raising=False)
     with pytest.raises(MeasureError, match="SIGNOFF_VIN_FS"):
         agree.bench()
+
+
+def test_compare_on_a_power_down_run(tmp_path):
+    # The bench counts the same window for the power-down rows and the comparison.
+    from lahmon import powerdown
+    from test_powerdown import write_run as write_pd_run
+    run = powerdown.load(write_pd_run(tmp_path, ones=166))
+    figures = agree.compare(run, corner_blocks())
+    assert figures["ones"] == powerdown.pd_figures(run)["ones"] == 166
+    assert figures["ones_model"] == figures["ones"] + figures["density_diff_pct"] / 100 * 256 / 2

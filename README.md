@@ -10,17 +10,33 @@ supply and -40 °C to 85 °C.
           Rin1 451k          OTA1                 Rin2          OTA2
 vinp ───/\/\/\──┬──────────|-\                ┌──/\/\/\──┬──────|-\          comp (StrongARM + SR)
                 │  ┌─Ci1─┐ |  >──┬── int1 ────┘          │ ┌Ci2┐|  >── int2 ──|>───┬──── dout
-                ├──┘     └─|+/   │                       ├─┘   └|+/             clk ↑ │
+                ├──┘     └─|+/   │                       ├─┘   └|+/          clkc ↑ │
           Rdac1 │ 225.5k     ▲ trim[4:0] (PMOS, from tail bias)  │ Rdac2                 │ q
                 │                                        │                       ▼
-           dac_sw1 (TG) ◄── up/dn/rz ── rzlogic ◄── clk, q ──── up/dn/rz ──► dac_sw2 (TG)
+           dac_sw1 (TG) ◄── up/dn/rz ── rzlogic ◄── clk, q, pd ── up/dn/rz ──► dac_sw2 (TG)
            vrefp 1.4 V / vrefn 0.4 V                               vrefp / vrefn
+
+           bias: ibias ─► ib_ota1, ib_ota2   vcm = (vrefp + vrefn)/2   pd ─► pdb ─► OTA pulls
 ```
 
 One side of the differential circuit is drawn. The comparator decides on the rising clock edge, and
-both return-to-zero DAC pulses fill the clock's low half. The design is described in
+both return-to-zero DAC pulses fill the clock's low half. With pd high every current path is off and
+the clock may keep running. The design is described in
 doc/design.rst, the review of its plan in doc/design_review.rst, and the failures met on the way in
 doc/design_notes.rst.
+
+## Pins
+
+| Pin | Direction | Use |
+|---|---|---|
+| vdd, vss | supply | 1.62 V to 1.98 V |
+| vinp, vinn | input | ±1 V differential full scale around 0.9 V |
+| vrefp, vrefn | input | DAC references, 1.4 V and 0.4 V from the host |
+| ibias | input | 5 µA from the host, sourced into the pin; an open pin in power-down |
+| clk | input | 2 MHz, 50 % duty |
+| trim4 … trim0 | input | static offset code, offset binary, code 16 gives no correction |
+| pd | input | power-down, 1.8 V CMOS, high = off |
+| dout | output | bitstream, valid from 20 ns after each rising clk edge, low in power-down |
 
 ## Results
 
@@ -128,19 +144,22 @@ make, Python 3 with the packages in requirements.txt, the SKY130 PDK under `$PDK
 reason, in signoff/pending.
 
     make netlist        # xschem leaves into build/netlist/
-    make layout         # ota1 and int1_rc from their Magic scripts into build/layout/
+    make layout         # every drawn leaf from its Magic script into build/layout/
     make test           # what CI runs: netlists, layouts, unit tests, signoff run on every configuration
     make sim            # the modulator at tt on a 0.3 FS DC input: ones density, build/sim/mod_dc.png
-    make pictures       # doc/ota1_layout.png and doc/int1_rc_layout.png from the built layouts
+    make pictures       # doc/CELL_layout.png of every drawn leaf from the built layouts
     make crossings      # every block bench once at the crossings of the ranges, into doc/crossings.rst
     make long-spectrum  # 8,192-clock sine record on transistors (CORNER, RELTOL); hours, not in CI
     make gm-sweep       # OTA1's gm against the model's SNDR at ss_hot, doc/gm_sweep.rst and .png
+    make k2-sweep       # Rdac2 against the model's SNDR and swings at every corner, doc/k2_sweep.rst and .png
     make model-curves   # the datasheet's model curves, SNDR against amplitude and the spectrum
+    make psrr-curve     # the datasheet's supply rejection curve at tt, doc/psrr_tt.png
     make trim-bench     # the trim search's Icarus testbench and reset test
     make trim-flow      # the trim logic through the OpenROAD flow, violations and slack
 
 `.ci/run` installs the Python packages and calls `make test`. signoff/lahmon.toml holds the whole
-modulator (kind models) and signoff/integ1.toml the drawn first integrator (kind analog). The
-datasheet is doc/datasheet.rst, the production trim procedure doc/trim_procedure.rst, the design
-doc/design.rst, the review of its plan doc/design_review.rst and the failures met on the way
+modulator (kind models), and each drawn group has a configuration of kind analog: signoff/integ1.toml
+(ota1, int1_rc), signoff/integ2.toml (ota2, int2_rc), signoff/dac.toml (dac_sw) and signoff/bias.toml
+(bias). The datasheet is doc/datasheet.rst, the production trim procedure doc/trim_procedure.rst, the
+design doc/design.rst, the review of its plan doc/design_review.rst and the failures met on the way
 doc/design_notes.rst.
