@@ -28,7 +28,7 @@ Pins
      - DAC references, 1.4 V and 0.4 V, from low-impedance host buffers
    * - ibias
      - analog input
-     - 5 µA sourced into the pin
+     - 5 µA sourced into the pin; an open pin in power-down, so the host's source must tolerate it
    * - clk
      - digital input
      - 2 MHz, 50 % duty
@@ -36,9 +36,12 @@ Pins
      - digital input
      - offset trim code, offset binary, code 16 gives no correction and the density rises with the
        code
+   * - pd
+     - digital input
+     - power-down, 1.8 V CMOS, high = off; clk may keep running
    * - dout
      - digital output
-     - bitstream, valid from 20 ns after each rising clk edge until the next
+     - bitstream, valid from 20 ns after each rising clk edge until the next, low in power-down
 
 The trim logic (rtl/trim_search.sv) is delivered as RTL for the host's digital block. Its ports are
 clk, rst_n, start, dout, trim[4:0], busy and done, as the design document gives.
@@ -97,6 +100,32 @@ commit 16193b9). The bias range is the one that ``make crossings`` ran: at 4 µA
 to 12.7 MHz at tt, and at 6 µA the OTA currents rise to 139 µA and 57 µA, above their typical budgets,
 with every other block row met at both.
 
+Power-down and overload
+-----------------------
+
+With pd high, every bias current is off and the DACs rest in their return-to-zero state, so the
+current from vdd, vrefp and vrefn together is leakage, at most 0.35 µA (ff, 85 °C, 1.98 V) with the
+clock running at 2 MHz. vcm rises to vrefp, the integrators' outputs are held at vss and dout is low.
+After pd falls, both integrators' output common modes settle within 10 mV in 4.4 µs at most (ss,
+-40 °C), and the ones density of the 256 clocks after 32 that follow is within 0.31 %FS at 0.3 FS.
+
+An input beyond full scale does not upset the loop. After +1.25 FS for 64 clocks and -1.25 FS for 64
+clocks, both integrators are back within ±0.5 V differential 37 clocks at most after the input
+returns, less than one 128-clock word of a decimator, and the ones density counted from the 64th clock
+after the return is within 0.47 %FS at 0.3 FS. The host needs no reset of the modulator.
+
+Supply rejection
+----------------
+
+The supply ripple referred to the input is at least 100 dB below the ripple at 1 kHz at every corner
+with the drawn first integrator, and at least 81.9 dB over 30 mismatch samples at tt (rows psrr and
+psrr_mismatch). A 10 mV ripple at 1 kHz therefore stays more than 120 dB below full scale. The
+rejection falls by 20 dB a decade, as the first integrator's gain does, and is 86.8 dB at the band
+edge, 7.8125 kHz, at tt:
+
+.. image:: psrr_tt.png
+   :width: 60 %
+
 Results
 -------
 
@@ -104,8 +133,9 @@ The table gives each row of the specification and of the project over the four c
 1.62 V and -40 °C and 85 °C with high RC; ff at 1.98 V and 85 °C with low RC). Min and max are taken over
 the corners and their DC inputs, typ at tt. The last column says where each figure comes from: the
 loop model, fed by block simulations at the same corner, or the transistors. In every transistor run
-ota1 and int1_rc are the extracted layout, and ota2, int2_rc, dac_sw, comp, rzlogic and bias are
-schematics with estimated wire loads, which signoff words as "schematic". The offset rows give
+ota1, ota2, int1_rc, int2_rc, dac_sw and bias are the extracted layout, and comp and rzlogic are
+schematics with estimated wire loads, which signoff words as "schematic" for every row whose bench
+holds either. The offset rows give
 |mean| + 3σ of 30 mismatch samples as the bounds mean - 3σ and mean + 3σ. The logic rows come from
 Icarus and the OpenROAD flow, not from a corner. The noise figures inside the model are estimates from
 .noise, because ngspice's devices are silent in transient.
@@ -136,10 +166,22 @@ at 27 °C and 1.8 V (drawn by lahmon/datasheet.py from the sign-off run that the
 .. image:: offset_trim.png
    :width: 48 %
 
-The drawn first integrator, ota1 and int1_rc:
+The drawn leaves, ota1, int1_rc, ota2, int2_rc, dac_sw and bias (``make pictures``):
 
 .. image:: ota1_layout.png
    :width: 45 %
 
 .. image:: int1_rc_layout.png
    :width: 45 %
+
+.. image:: ota2_layout.png
+   :width: 30 %
+
+.. image:: int2_rc_layout.png
+   :width: 30 %
+
+.. image:: dac_sw_layout.png
+   :width: 30 %
+
+.. image:: bias_layout.png
+   :width: 30 %

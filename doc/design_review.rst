@@ -191,3 +191,94 @@ commit fab9e9a) unless it names another run.
      - ``make crossings``
      - run (doc/crossings.rst, commit 16193b9): at 4 µA OTA1's unity gain is 12.7 MHz at tt, at 6 µA the
        OTA currents pass their budgets (139 µA and 57 µA); every other row holds at both
+   * - X1
+     - With pd forcing only rzlogic's outputs, its clock buffer and drivers keep switching at 2 MHz,
+       0.9 µA to 1.2 µA at 1.98 V before leakage, against the 1 µA row.
+     - blocks a row
+     - clk is gated once at the head of each rzlogic path (a NOR with pd on the pulse path, a NAND with
+       pd's inverse on the comparator's clock), every mirror gate is pulled to its off rail, and every
+       PMOS that leaks in power-down is 0.18 µm long.
+     - pd_current at every corner with clk running (agree bench); rzlogic_pd_held and
+       rzlogic_pd_current; the planted fault rzlogic_clock_ungated
+     - met: 0.35 µA at worst (ff_hot); the first cut read 1.38 µA there from 0.15 µm PMOS leakage
+       (design notes, Power-down); the fault is caught by rzlogic_pd_current
+   * - X2
+     - dout sampled before a slow decision.
+     - checked, not a fault
+     - rzlogic latches q while clk is high and holds it through the low half, so dout is the bit that
+       the DAC uses; the decision time is read with comp and rzlogic together from the top's clk.
+     - mod_dc counts the clocks at which dout differs from the polarity of the following DAC pulse
+       (dout_pulse); comp_decide and dout_valid from the top's clk
+     - met: 0 at every corner and input; comp_decide 1.58 ns and dout_valid 2.20 ns at ss_cold
+   * - X3
+     - The planned 32-clock recovery equals the ideal clipped loop's own at ss_cold, and a window
+       counted from the recovery point starts displaced.
+     - blocks a row
+     - Recovery within 64 clocks, density counted from the 64th clock after the return; no reset on
+       runs of equal bits.
+     - mod_overload at every corner, both signs in one run
+     - met: 34 to 37 clocks, density within 0.47 %FS; both CMFB loops come back (design document,
+       Overload)
+   * - X4
+     - Plain wire capacitors in spice/ have no match in an extracted macro and fail its LVS.
+     - blocks a row
+     - spice/ holds connectivity alone; the estimated loads are subcircuits in spice/wires.spice that
+       each bench places on the nets it sees.
+     - every bench of signoff/lahmon.toml; the macro's LVS when the macro is built
+     - done; the macro is not built yet (signoff/pending, macro)
+   * - X5
+     - CI time once every leaf is extracted, 380 to 700 core-minutes by estimate against 240.
+     - blocks the CI budget
+     - A budget of 220 core-minutes for .ci/run; one run a corner for power-down, wake-up and the
+       model's agreement; both overload signs in one run; the comparator decks step at up to 2 ns; the
+       agreement bench skips the noise decks and swing sweeps.
+     - the core-minutes of the CI run that the README names
+     - see README, Results: the run before these savings took 257 core-minutes
+   * - Y1
+     - The model bench passed its block figures to the loop without the check that the loop command
+       applies, and a hysteresis within its resolution read as negative.
+     - blocks a make target
+     - The bench runs loop.check as the command does; a hysteresis within the search's resolution
+       reads zero.
+     - tests/test_model_bench.py, tests/test_blocks.py (hysteresis within resolution)
+     - done
+   * - Y2
+     - The loop's OTA1 gm disagreed with its own DC sweep by about 30 % (ota1_gm_ratio 1.27 to 1.31).
+     - degrades margin
+     - The model bench read OTA1's gain at 1 Hz, where OTA2 does not hold sum2 at a virtual ground. The
+       OTA1 run now grounds sum2 through 1 F, as OTA2 holds it in band.
+     - the model bench's ota1_gm_ratio at every corner
+     - mended in part: 1.14 to 1.17; the rest is left, because the SNDR is flat against gm by a factor
+       of ten (design notes, Power-down, overload and supply rejection)
+   * - Y3
+     - The R9 row said the duty window was pending with the datasheet.
+     - documentation
+     - The datasheet gives full scale against duty and the ±0.25 % window.
+     - datasheet, Operating conditions
+     - done
+   * - Y4
+     - The agreement bench compared the transistors with a loop of ideal blocks, not the model that
+       decides the sndr row.
+     - blocks a row
+     - The agree bench measures the block figures at the corner (noise decks left out) and runs the
+       same loop model from the transistors' state at clock 32.
+     - model_agreement at every corner
+     - met: within ±0.78 %FS (one count) at every corner
+   * - Y5
+     - Two planted faults patched schematics of leaves that are now drawn, so they no longer reached the
+       netlists that the rows simulate.
+     - blocks a fault
+     - rz_standard_vt now draws both rz devices at standard Vt in layout/dac_sw.tcl, and
+       rdac2_unit_doubled doubles the Rdac2 unit in layout/int2_rc.tcl; both build with make layout.
+     - [[fault]] entries in signoff/lahmon.toml (spec:dac_rz_short, spec:sndr) and signoff/dac.toml
+       (lvs)
+     - caught: both in CI
+   * - Y6
+     - A long transistor record at a slow corner read several dB below the model's noiseless figure,
+       the excess in the top octave of the band.
+     - degrades margin
+     - Found and put in the model: none beyond the DAC delays. Found on the way: the drawn int2_rc had
+       tripled DAC2's delay, now cut by fewer, longer units (design notes, Layout).
+     - ``make long-spectrum`` at ss_hot, ss_cold and tt against the model
+     - open: the ss_hot record of this design had not ended when the work stopped (signoff/pending,
+       long_record)
