@@ -459,8 +459,8 @@ labelled nets and capacitor values in the netlist, never from device probes (rev
      - each DAC's charge per pulse into the summing node against 0.5 V (T/2)/Rdac, and the delay of the
        pulse's charge centroid behind the ideal pulse's
 
-At the four corners (``signoff sim signoff/lahmon.toml model``, commit 12e2763, and again in the
-sign-off run that the README names):
+At the four corners with integrator 1 drawn and the other leaves schematics (``signoff sim
+signoff/lahmon.toml model``, commit 12e2763):
 
 .. list-table::
    :header-rows: 1
@@ -519,10 +519,17 @@ sign-off run that the README names):
 Quantization is the largest term at every corner, and the resistors come next. OTA1's own noise is
 under a tenth of the resistors', so the noise budget's 5e-10 V² for OTA1 is far from used. Both
 integrators stay within the ±0.5 V and ±0.8 V that review case R4 asked for at -6 dBFS. The noise terms
-come from .noise densities and are estimates. ota1_gm_ratio reads 1.27 to 1.31, so the DC gain of the
-loop deck and gm_out (rout ‖ Rin2) of the DC sweeps disagree by about 30 %. The gain enters the model
-only through the integrator's leak, and the sweep below shows the SNDR flat against gm by a factor of
-ten either way, so this was left.
+come from .noise densities and are estimates.
+
+With every leaf but comp and rzlogic drawn and Rdac2 at 798.6 kΩ, the CI run that the README names
+gives 79.0 dB to 81.1 dB, worst at ss_hot. Against the table above, the drawn int2_rc's joints
+lengthened the DAC2 delay (9 ns to 12 ns at the corners), which costs about 1 dB of noiseless SNDR,
+and the lower Rdac2 moved the worst corner from ff_hot to ss_hot (Rdac2 choice).
+
+ota1_gm_ratio read 1.27 to 1.31 at first, because the loops deck read OTA1's gain at 1 Hz, where OTA2
+does not yet hold sum2 at a virtual ground. The OTA1 run now grounds sum2 through 1 F, and the ratio
+reads 1.14 to 1.17. The gain enters the model only through the integrator's leak, and the sweep below
+shows the SNDR flat against gm by a factor of ten either way, so the rest was left.
 
 Agreement with the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, and a second set of cases was raised on the plan and
 the specification later. Each row gives the failing case, its severity, the fix (or the reason for none)
 and the test or run that covers it. The state column gives the figures of the last `signoff run` named in the README (the CI run of
-commit fab9e9a) unless it names another run.
+commit 6241e31) unless it names another run.
 
 .. list-table::
    :header-rows: 1
@@ -37,7 +37,7 @@ commit fab9e9a) unless it names another run.
      - blocks rows
      - lvt rz gate sized to 10 kohm or less at 0.9 V at ss_cold.
      - dac_sw bench (rz_ohm, charge_err_pct), mod_dc at +-0.5 FS at ss_cold
-     - met: rz 2.45 kohm at ss_cold, charge within 0.11 %, mod_dc at ±0.5 FS at ss_cold within one count; the planted fault rz_standard_vt is caught
+     - met: rz 2.42 kohm at ss_cold on the drawn dac_sw, charge within 0.07 %, mod_dc at ±0.5 FS at ss_cold within one count; the planted fault rz_standard_vt, now in the drawing, is caught
    * - R4
      - With a1 = 0.25 and c1 = 0.5 int1 peaks near 1 V and int2 at 2.2 V to 2.5 V at ff_hot.
      - degrades margin
@@ -55,7 +55,7 @@ commit fab9e9a) unless it names another run.
        printed at every corner.
      - offset (trimmed_mv over 30 seeds, step_trim_mv, step_corner_mv); trim_bench with cases 0.2 mV
        either side of six step boundaries, three of them in both orders, and the last count at code + 1
-     - met: trimmed |mean| + 3 sigma 0.60 mV at worst (ff_hot, 30 seeds a corner); trim_bench 0
+     - met: trimmed |mean| + 3 sigma 0.65 mV at worst (ff_hot, 30 seeds a corner); trim_bench 0
        failures in 38 cases, with one listed miss 0.05 mV from a boundary, below what a 16,384-clock
        count resolves (signoff/pending, trim_listed_miss)
    * - R6
@@ -71,7 +71,7 @@ commit fab9e9a) unless it names another run.
      - degrades margin
      - Start-up bounded at 8 us.
      - mod_dc prints startup_us and int1_first_v at every corner
-     - met: 3.0 us to 3.5 us
+     - met: 3.5 us to 4.5 us
    * - R8
      - Trim units of a few nA with narrower fingers than the tail lose 15 % to 24 % of their ratio from
        27 C to -40 C.
@@ -131,7 +131,7 @@ commit fab9e9a) unless it names another run.
      - The flat part is the nulling resistor's path (β gm1 (Rz - 1/gm2) above 1/(2π Rz Cc)). Rz is cut
        to 2.17 kΩ and Cc raised to 1.82 pF, within 113 µA.
      - ota1_gain_margin on the extracted cells at every corner
-     - met: 9.1 dB at worst (ss_cold); phase margin 53.4° at ff_hot, below the 60° budget and above the
+     - met: 9.2 dB at worst (ss_cold); phase margin 53.2° at ff_hot, below the 60° budget and above the
        45° row
    * - V4
      - mod_dc and mod_sine repeated their host section.

@@ -40,76 +40,106 @@ doc/design_notes.rst.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit fab9e9a with an empty HOME, on
-2026-12-23, which took 16 minutes on 8 cores (signoff 1.6c). `signoff run signoff/integ1.toml` ended
-`SIGNOFF PASS` (DRC, LVS and extraction of ota1 and int1_rc, the ota1_gain row and the layout fault),
-and `signoff run signoff/lahmon.toml` ended `SIGNOFF PASS`, with its 46 spec items and its three planted
-faults (rz_standard_vt, rdac2_unit_doubled and trim_kept_bit_inverted) passed. ota1 and int1_rc are
-simulated from their extracted layouts in every row whose bench holds them (the OTA1 rows, the offset
-rows, the model and the whole-modulator rows); ota2, int2_rc, dac_sw, comp, rzlogic and bias are
-schematics with estimated wire loads. signoff words a row "on the schematic" when any cell of its bench
-is a schematic. The SNDR rows come from the Python loop model, fed by block simulations at the same
-corner; the trim rows from Icarus and the OpenROAD flow. signoff/pending still lists two project
-items, none of them a row: one listed miss of the trim bench, and the long transistor record's
-agreement with the model (doc/design.rst, Long record on transistors).
+The figures below come from `.ci/run` on a clean clone of commit 6241e31 with an empty HOME and a copy
+of shared/ beside it, on 2026-12-24, which took CIWALL minutes on 8 cores and CICORE core-minutes (user
+plus sys) with nothing else running (signoff 1.6c). Every configuration ended `SIGNOFF PASS`:
+signoff/lahmon.toml with its 56 spec items and its four planted faults (rz_standard_vt in the dac_sw
+drawing, rdac2_unit_doubled in the int2_rc drawing, rzlogic_clock_ungated and trim_kept_bit_inverted),
+signoff/integ1.toml, signoff/integ2.toml, signoff/dac.toml and signoff/bias.toml with DRC, LVS and
+extraction of their cells, their rows and, for integ1, dac and bias, a layout fault caught by LVS.
+Every leaf but comp and rzlogic is simulated from its extracted layout in every row whose bench holds
+it; comp and rzlogic are schematics with estimated wire loads, and signoff words a row "on the
+schematic" when any cell of its bench is one. The SNDR rows come from the Python loop model, fed by
+block simulations at the same corner; the trim rows from Icarus and the OpenROAD flow.
+signoff/pending lists no row: one listed miss of the trim bench, the long transistor record's
+agreement with the model (design review, Y6), and the parts of the plan not built yet (comp and
+rzlogic drawn, the macro, the decimator and the temperature front end).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| SNDR at -6 dBFS in 7.8125 kHz, Python model with the block parameters simulated at the corner | at least 74 | 79.861 | dB | ff_hot | 79.861 | 81.459 | met on the schematic |
-| stretch SNDR at -6 dBFS | at least 80 | 79.861 | dB | ff_hot | 79.861 | 81.459 | missed on the schematic (stretch) |
-| first-integrator input offset after trim, \|mean\|+3 sigma; code chosen at 27 C and 1.8 V | at least -1.5, at most 1.5 | 0.5961 | mV | ff_hot, 3sigma of 30 samples | -0.5808 | 0.5961 | met on the schematic |
-| stretch offset after trim | at least -0.8, at most 0.8 | 0.5961 | mV | ff_hot, 3sigma of 30 samples | -0.5808 | 0.5961 | met on the schematic (stretch) |
-| first-integrator input offset before trim, reported | no limit | -2.4869 | mV | tt, 3sigma of 30 samples | -2.5122 | 2.4256 | measured on the schematic (stretch) |
-| first OTA DC gain with its real load | at least 60 | 69.682 | dB | ff_hot | 69.682 | 71.631 | met on the schematic |
-| first OTA unity-gain bandwidth with its real load | at least 12 | 13.05 | MHz | ss_hot | 13.05 | 15.945 | met on the schematic |
+| SNDR at -6 dBFS in 7.8125 kHz, Python model with the block parameters simulated at the corner | at least 74 | 79.023 | dB | ss_hot | 79.023 | 81.126 | met on the schematic |
+| stretch SNDR at -6 dBFS | at least 80 | 79.023 | dB | ss_hot | 79.023 | 81.126 | missed on the schematic (stretch) |
+| first-integrator input offset after trim, \|mean\|+3 sigma; code chosen at 27 C and 1.8 V | at least -1.5, at most 1.5 | 0.65182 | mV | ff_hot, 3sigma of 30 samples | -0.61842 | 0.65182 | met |
+| stretch offset after trim | at least -0.8, at most 0.8 | 0.65182 | mV | ff_hot, 3sigma of 30 samples | -0.61842 | 0.65182 | met (stretch) |
+| first-integrator input offset before trim, reported | no limit | -2.9536 | mV | tt, 3sigma of 30 samples | -2.982 | 2.9975 | measured (stretch) |
+| first OTA DC gain with its real load | at least 60 | 69.62 | dB | ff_hot | 69.62 | 71.582 | met on the schematic |
+| first OTA unity-gain bandwidth with its real load | at least 12 | 13.035 | MHz | ss_hot | 13.035 | 15.927 | met on the schematic |
 | whole modulator on transistors: ones-density error, 256 clocks after 32 settling clocks | at least -2, at most 2 | -0.78125 | %FS | tt vin_fs=0.0 | -0.78125 | 0 | met on the schematic |
-| supply and reference power of the whole modulator | at most 1.2 | 0.30516 | mW | tt vin_fs=0.0 | 0.30514 | 0.30516 | met on the schematic |
-| model minus transistors, same DC ones-density | at least -1.6, at most 1.6 | 0 | %FS | tt vin_fs=0.3 | 0 | 0 | met on the schematic |
-| whole modulator on transistors: fitted amplitude of a -6 dBFS sine at fs/256 | at least -2, at most 2 | -0.77983 | %FS | tt | -0.77983 | -0.77983 | met on the schematic |
+| supply and reference power of the whole modulator | at most 1.2 | 0.30566 | mW | tt vin_fs=0.0 | 0.30564 | 0.30566 | met on the schematic |
+| model minus transistors, same DC ones-density | at least -1.6, at most 1.6 | 0.78125 | %FS | ff_hot vin_fs=0.3 | 0 | 0.78125 | met on the schematic |
+| whole modulator on transistors: fitted amplitude of a -6 dBFS sine at fs/256 | at least -2, at most 2 | -0.025837 | %FS | tt | -0.025837 | -0.025837 | met on the schematic |
 | from the start of the supply ramp until both integrators' output common modes settle within 10 mV | at most 8 | 4.5005 | us | ff_hot vin_fs=0.0 | 3.5005 | 4.5005 | met on the schematic |
-| first integrator's differential loop phase margin | at least 45 | 53.395 | deg | ff_hot | 53.395 | 64.622 | met on the schematic |
-| first OTA's common-mode loop phase margin | at least 45 | 57.393 | deg | ff_hot | 57.393 | 68.492 | met on the schematic |
-| second integrator's differential loop phase margin | at least 45 | 63.672 | deg | ff_hot | 63.672 | 80.421 | met on the schematic |
-| second OTA's common-mode loop phase margin | at least 45 | 71.82 | deg | ff_hot | 71.82 | 78.114 | met on the schematic |
+| first integrator's differential loop phase margin | at least 45 | 53.187 | deg | ff_hot | 53.187 | 64.439 | met on the schematic |
+| first OTA's common-mode loop phase margin | at least 45 | 56.666 | deg | ff_hot | 56.666 | 68.161 | met on the schematic |
+| second integrator's differential loop phase margin | at least 45 | 58.083 | deg | ff_hot | 58.083 | 75.293 | met on the schematic |
+| second OTA's common-mode loop phase margin | at least 45 | 69.253 | deg | ff_hot | 69.253 | 77.535 | met on the schematic |
 | self-checking trim search bench around the modulator model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing and DRC violations of the trim logic | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup or hold slack, slow corner, 5% derate | at least 0 | 0.808 | ns | tt | 0.808 | 0.808 | met |
 | worst setup or hold slack, fast corner, 5% derate | at least 0 | 0.2544 | ns | tt | 0.2544 | 0.2544 | met |
+| counted clocks at which dout differs from the polarity of the DAC pulse that follows (X2) | at most 0 | 0 |  | tt vin_fs=-0.5 | 0 | 0 | met on the schematic |
+| clocks from the input's return until both integrators' differential outputs stay within 0.5 V | at most 64 | 37 | clocks | tt | 34 | 37 | met on the schematic |
+| ones-density error at 0.3 FS over 256 clocks counted from the 64th clock after the return | at least -2, at most 2 | 0.46875 | %FS | ss_hot | -0.3125 | 0.46875 | met on the schematic |
+| current from vdd, vrefp and vrefn together in power-down, clk running at 2 MHz | at most 1 | 0.3461 | uA | ff_hot vin_fs=0.3 | 0.0089827 | 0.3461 | met on the schematic |
+| from the fall of pd until both integrators' output common modes settle within 10 mV | at most 8 | 4.3755 | us | ss_cold vin_fs=0.3 | 2.8755 | 4.3755 | met on the schematic |
+| ones-density error at 0.3 FS, 256 clocks after 32 that follow the fall of pd | at least -2, at most 2 | -0.3125 | %FS | tt vin_fs=0.3 | -0.3125 | -0.3125 | met on the schematic |
 | OTA1 tail Vds - Vdsat, nfet_01v8_lvt pair at 0.9 V (R2) | at least 0.1 | 0.29794 | V | ss_cold | 0.29794 | 0.38427 | met on the schematic |
-| OTA2 tail Vds - Vdsat (R2) | at least 0.1 | 0.26995 | V | ss_cold | 0.26995 | 0.36293 | met on the schematic |
+| OTA2 tail Vds - Vdsat (R2) | at least 0.1 | 0.26903 | V | ss_cold | 0.26903 | 0.3639 | met on the schematic |
 | OTA1 supply current including its 5 uA ibias | at most 120 | 113.12 | uA | tt | 113.12 | 113.12 | met on the schematic |
-| OTA2 supply current including its 5 uA ibias | at most 50 | 46.543 | uA | tt | 46.543 | 46.543 | met on the schematic |
-| OTA2 gain with its real load | at least 50 | 65.488 | dB | ff_hot | 65.488 | 67.183 | met on the schematic |
-| OTA2 unity-gain frequency with its real load | at least 8 | 9.1945 | MHz | ss_hot | 9.1945 | 11.955 | met on the schematic |
-| first integrator's differential loop gain margin | at least 6 | 9.1299 | dB | ss_cold | 9.1299 | 10.25 | met on the schematic |
-| second integrator's differential loop gain margin | at least 10 | 13.512 | dB | ff_hot | 13.512 | 26.603 | met on the schematic |
-| loop through Ci1, the summing nodes and the pair's tail, with the CMFB working | at most -10 | -13.018 | dB | ff_hot | -15.394 | -13.018 | met on the schematic |
-| loop through Ci2, the summing nodes and the pair's tail, with the CMFB working | at most -10 | -18.37 | dB | ff_hot | -19.828 | -18.37 | met on the schematic |
-| offset change for one code step at 27 C and 1.8 V; positive means the ones density rises with the code | at least 0.4, at most 0.6 | 0.5192 | mV | ss_cold | 0.519 | 0.5192 | met on the schematic |
-| the same step at the corner's own temperature and supply, 20 % drift budget (R5, R8) | at least 0.4, at most 0.6 | 0.5837 | mV | ff_hot | 0.4536 | 0.5837 | met on the schematic |
-| worst reference switch on-resistance, 10 mV from its own reference | at most 200 | 141.23 | ohm | ss_hot | 100.98 | 141.23 | met on the schematic |
-| spread of the four reference switch resistances | at most 50 | 31.344 | ohm | tt | 18.017 | 31.344 | met on the schematic |
-| rz short at 0.9 V | at most 10000 | 2448.4 | ohm | ss_cold | 322.37 | 2448.4 | met on the schematic |
-| DAC1 charge per pulse against ideal pulses of the same timing into a second int1_rc | at least -0.3, at most 0.3 | 0.05608 | % | ss_hot | -0.0081042 | 0.05608 | met on the schematic |
-| DAC2 charge per pulse against ideal pulses into a second int2_rc | at least -0.3, at most 0.3 | 0.093873 | % | ss_hot | 0.034731 | 0.093873 | met on the schematic |
-| clk rise to q for 1 mV beyond the trip point, into the real rzlogic | at most 20 | 1.322 | ns | ss_cold | 0.61 | 1.322 | met on the schematic |
+| OTA2 supply current including its 5 uA ibias | at most 50 | 46.559 | uA | tt | 46.559 | 46.559 | met on the schematic |
+| OTA2 gain with its real load | at least 50 | 65.472 | dB | ff_hot | 65.472 | 67.197 | met on the schematic |
+| OTA2 unity-gain frequency with its real load | at least 8 | 8.6621 | MHz | ss_hot | 8.6621 | 11.048 | met on the schematic |
+| first integrator's differential loop gain margin | at least 6 | 9.1796 | dB | ss_cold | 9.1796 | 10.306 | met on the schematic |
+| second integrator's differential loop gain margin | at least 10 | 13.511 | dB | ff_hot | 13.511 | 28.452 | met on the schematic |
+| loop through Ci1, the summing nodes and the pair's tail, with the CMFB working | at most -10 | -12.682 | dB | ff_hot | -15.144 | -12.682 | met on the schematic |
+| loop through Ci2, the summing nodes and the pair's tail, with the CMFB working | at most -10 | -14.935 | dB | ff_hot | -17.04 | -14.935 | met on the schematic |
+| supply ripple at 1 kHz referred to the input, every mismatch sample | at least 60 | 81.921 | dB | tt sample 9 | 81.921 | 106.54 | met on the schematic |
+| supply ripple at 1 kHz referred to the input, drawn integrator 1 without mismatch | at least 60 | 100.53 | dB | ss_cold | 100.53 | 104.61 | met on the schematic |
+| offset change for one code step at 27 C and 1.8 V; positive means the ones density rises with the code | at least 0.4, at most 0.6 | 0.5192 | mV | tt | 0.5191 | 0.5192 | met |
+| the same step at the corner's own temperature and supply, 20 % drift budget (R5, R8) | at least 0.4, at most 0.6 | 0.5837 | mV | ff_hot | 0.4531 | 0.5837 | met |
+| worst reference switch on-resistance, 10 mV from its own reference | at most 200 | 131.76 | ohm | ss_hot | 91.46 | 131.76 | met on the schematic |
+| spread of the four reference switch resistances | at most 50 | 31.709 | ohm | tt | 18.329 | 31.709 | met on the schematic |
+| rz short at 0.9 V | at most 10000 | 2424.8 | ohm | ss_cold | 299.73 | 2424.8 | met on the schematic |
+| DAC1 charge per pulse against ideal pulses of the same timing into a second int1_rc | at least -0.3, at most 0.3 | 0.038349 | % | ss_hot | -0.029854 | 0.038349 | met on the schematic |
+| DAC2 charge per pulse against ideal pulses into a second int2_rc | at least -0.3, at most 0.3 | 0.072194 | % | ss_hot | 0.0042161 | 0.072194 | met on the schematic |
+| clk rise to q for 1 mV beyond the trip point, into the real rzlogic | at most 20 | 1.58 | ns | ss_cold | 0.72 | 1.58 | met on the schematic |
 | 1 mV of the opposite sign after a full-scale decision is decided right | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| comparator mean supply current at 2 MHz | at most 10 | 0.54263 | uA | ff_hot | 0.25266 | 0.54263 | met on the schematic |
-| comparator input offset sigma | at most 10 | 3.6517 | mV | tt, sigma of 30 samples | 3.6517 | 3.6517 | met on the schematic |
-| clk rise to dout for a 1 mV decision, 50 fF load | at most 20 | 1.767 | ns | ss_cold | 0.821 | 1.767 | met on the schematic |
-| smallest gap between the rz gate and a pulse gate (break before make) | at least 0.01 | 0.088 | ns | ff_hot | 0.088 | 0.161 | met on the schematic |
-| largest gap between the rz gate and a pulse gate | at most 1 | 0.253 | ns | ss_cold | 0.136 | 0.253 | met on the schematic |
-| worst pulse edge delay from its clk edge | at most 2 | 0.984 | ns | ss_cold | 0.497 | 0.984 | met on the schematic |
-| up against dn pulse width | at most 0.1 | 0.009 | ns | ss_cold | 0.0013333 | 0.009 | met on the schematic |
-| rzlogic mean supply current with two dac_sw loads and 50 fF on dout | at most 10 | 2.4001 | uA | ff_hot | 0.89435 | 2.4001 | met on the schematic |
-| peak of a pulse line while rz is on or while q steps | at most 0.3 | 0.036645 | V | ff_hot | 0.031451 | 0.036645 | met on the schematic |
+| comparator mean supply current at 2 MHz | at most 10 | 0.36406 | uA | ff_hot | 0.25077 | 0.36406 | met on the schematic |
+| comparator input offset sigma | at most 10 | 3.7111 | mV | tt, sigma of 30 samples | 3.7111 | 3.7111 | met on the schematic |
+| clk rise to dout for a 1 mV decision, 50 fF load | at most 20 | 2.196 | ns | ss_cold | 0.973 | 2.196 | met on the schematic |
+| smallest gap between the rz gate and a pulse gate (break before make) | at least 0.01 | 0.145 | ns | ff_hot | 0.145 | 0.306 | met on the schematic |
+| largest gap between the rz gate and a pulse gate | at most 1 | 0.464 | ns | ss_cold | 0.224 | 0.464 | met on the schematic |
+| worst pulse edge delay from its clk edge | at most 2 | 1.697 | ns | ss_cold | 0.814 | 1.697 | met on the schematic |
+| up against dn pulse width | at most 0.1 | 0.017333 | ns | ss_cold | 0.0036667 | 0.017333 | met on the schematic |
+| rzlogic mean supply current with two dac_sw loads and 50 fF on dout | at most 10 | 2.0035 | uA | ff_hot | 1.4346 | 2.0035 | met on the schematic |
+| peak of a pulse line while rz is on or while q steps | at most 0.3 | 0.048562 | V | ff_hot | 0.023876 | 0.048562 | met on the schematic |
+| with pd high and clk running: rz on, up, dn, dout and the comparator's clock low | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| rzlogic supply current with pd high and clk running, two dac_sw loads | at most 0.2 | 0.022606 | uA | ff_hot | 0.002089 | 0.022606 | met on the schematic |
 
-The drawn integrator alone (signoff/integ1.toml, every cell extracted):
+The drawn first integrator alone (signoff/integ1.toml, every cell extracted):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| first OTA DC gain, extracted ota1 with the extracted int1_rc as its load, at every corner | at least 60 | 70.223 | dB | ff_hot | 70.223 | 72.12 | met |
+| first OTA DC gain, extracted ota1 with the extracted int1_rc as its load, at every corner | at least 60 | 70.222 | dB | ff_hot | 70.222 | 72.12 | met |
+
+The drawn second integrator alone (signoff/integ2.toml):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| second integrator's differential loop phase margin, extracted ota2 in the extracted int2_rc alone, at every corner | at least 45 | 58.042 | deg | ff_hot | 58.042 | 75.234 | met |
+
+The drawn DAC switches alone (signoff/dac.toml):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| worst reference switch on-resistance of the drawn cell, 10 mV from its own reference pin | at most 200 | 132.2 | ohm | ss_hot | 91.738 | 132.2 | met |
+
+The drawn bias alone (signoff/bias.toml):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| \|vcm - 0.9 V\| of the drawn bias, references through 10 ohm, both mirror outputs into OTA input diodes | at most 5 | 0.22248 | mV | ss_hot | 0.15014 | 0.22248 | met |
 
 The ones-density runs of that run gave these errors (%FS, one count in 256 is 0.78 %FS):
 
@@ -117,17 +147,22 @@ The ones-density runs of that run gave these errors (%FS, one count in 256 is 0.
 |---|---|---|---|
 | tt | 0.00 | -0.78 | 0.00 |
 | ss_cold | 0.00 | 0.00 | 0.00 |
-| ss_hot | 0.00 | 0.00 | 0.00 |
-| ff_hot | 0.00 | 0.00 | 0.00 |
+| ss_hot | 0.00 | -0.78 | 0.00 |
+| ff_hot | 0.00 | 0.00 | -0.78 |
 
-Each 288-clock whole-modulator run (mod_dc and agree) of that CI run took 1.9 to 2.4 minutes on one
-thread with every core busy, within the 5 minutes planned, and the 576-clock mod_sine 4.3 minutes.
-The datasheet (doc/datasheet.rst) takes its results table from the same run.
 
-The crossings of the ranges, run once outside CI, are in doc/crossings.rst, and integrator 1 as drawn
-is shown below (drawn by `make pictures` from the layouts of commit 798dfc0's scripts onward).
+The stretch rows: the SNDR reads 79.0 dB at worst (ss_hot) against 80 dB, and the offset after trim
+0.65 mV against 0.8 mV, met. Each 288-clock whole-modulator run of that CI run took 4 to 5.5 minutes on
+one thread with every core busy (the first cut took 1.9 to 2.4 minutes with only integrator 1 drawn),
+the 464-clock mod_overload 7 to 9 minutes, and the agree bench 7 minutes a corner with its block
+figures. The datasheet (doc/datasheet.rst) takes its results table from the same run.
+
+The crossings of the ranges, run once outside CI, are in doc/crossings.rst (commit 16193b9, before the
+power-down and the drawing of the other leaves). The drawn leaves (``make pictures``):
 
 ![ota1 layout](doc/ota1_layout.png) ![int1_rc layout](doc/int1_rc_layout.png)
+![ota2 layout](doc/ota2_layout.png) ![int2_rc layout](doc/int2_rc_layout.png)
+![dac_sw layout](doc/dac_sw_layout.png) ![bias layout](doc/bias_layout.png)
 
 ![mod_dc at tt](doc/mod_dc_tt.png)
 
