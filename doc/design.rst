@@ -523,8 +523,10 @@ come from .noise densities and are estimates.
 
 With every leaf but comp and rzlogic drawn and Rdac2 at 798.6 kΩ, the CI run that the README names
 gives 79.0 dB to 81.1 dB, worst at ss_hot. Against the table above, the drawn int2_rc's joints
-lengthened the DAC2 delay (6.1 ns to 9.7 ns at the corners against 3.6 ns to 7.0 ns), which costs about 1 dB of noiseless SNDR,
-and the lower Rdac2 moved the worst corner from ff_hot to ss_hot (Rdac2 choice).
+lengthened the DAC2 delay (6.1 ns to 9.7 ns at the corners against 3.6 ns to 7.0 ns), and the lower
+Rdac2 moved the worst corner from ff_hot to ss_hot (Rdac2 choice). The DAC delays matter: at tt with
+16-unit Rdac2 chains (commit 741cb3e) the model read 81.8 dB noiseless with the measured delays
+(7.5 ns and 13.6 ns) and 84.2 dB with both set to zero.
 
 ota1_gm_ratio read 1.27 to 1.31 at first, because the loops deck read OTA1's gain at 1 Hz, where OTA2
 does not yet hold sum2 at a virtual ground. The OTA1 run now grounds sum2 through 1 F, and the ratio
