@@ -233,7 +233,8 @@ commit 6241e31) unless it names another run.
        model's agreement; both overload signs in one run; the comparator decks step at up to 2 ns; the
        agreement bench skips the noise decks and swing sweeps.
      - the core-minutes of the CI run that the README names
-     - see README, Results: the run before these savings took 257 core-minutes
+     - met, narrowly: 216 core-minutes (CI run of 6241e31 alone on the machine); the run of 82a5099
+       before the savings took 257, with a long record running beside it
    * - Y1
      - The model bench passed its block figures to the loop without the check that the loop command
        applies, and a hysteresis within its resolution read as negative.
