@@ -660,6 +660,14 @@ The spectrum is the reltol 1e-4 record at commit 224360a, drawn by lahmon/spectr
 record took 2 hours 11 minutes (1e-4) and 1 hour 12 minutes (1e-3) of one thread, with other runs on
 the machine's other cores.
 
+The review of that work (Y6) reported a record at a slow corner several dB below the model's noiseless
+figure, the excess in the top octave, and the model below the transistors at ss_cold and tt. We did
+not reproduce it. One ss_hot record (reltol 1e-4) was started on commit 8655c0c and stopped unfinished
+after about 2.5 hours to free the machine for the CI timing, so no record of this design stands
+against the model at ss_hot, ss_cold or tt. The one effect found on the way is the drawn int2_rc's
+DAC2 delay (Layout), which the model already carries as it measures each DAC's delay at the corner.
+The comparison stays listed in signoff/pending (long_record).
+
 Trim logic
 ----------
 

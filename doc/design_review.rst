@@ -281,5 +281,5 @@ commit 6241e31) unless it names another run.
      - Found and put in the model: none beyond the DAC delays. Found on the way: the drawn int2_rc had
        tripled DAC2's delay, now cut by fewer, longer units (design notes, Layout).
      - ``make long-spectrum`` at ss_hot, ss_cold and tt against the model
-     - open: the ss_hot record of this design had not ended when the work stopped (signoff/pending,
-       long_record)
+     - open: one ss_hot record, started on commit 8655c0c, was stopped unfinished after about 2.5 hours
+       to free the machine for the CI timing (signoff/pending, long_record)
