@@ -260,7 +260,7 @@ on the group alone: integ1 (ota1_gain), integ2 (ota2_pm), dac (dac_cell_switch) 
      - The 24 resistor units of both halves of Rin1 and Rdac1 in one row, mirrored about its centre, with
        a dummy at each end. Ci1 in four rows of four units, p n n p, so both halves share one centroid.
    * - int2_rc
-     - 11,077
+     - 10,422
      - The 32 units of Rin2 and Rdac2 in one row of blocks of four (one unit of each chain, halves swapped
        in the next block), mirrored about its centre, with a dummy at each end. Ci2 in one column p n n p.
    * - dac_sw
