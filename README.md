@@ -51,7 +51,7 @@ Every leaf but comp and rzlogic is simulated from its extracted layout in every 
 it; comp and rzlogic are schematics with estimated wire loads, and signoff words a row "on the
 schematic" when any cell of its bench is one. The SNDR rows come from the Python loop model, fed by
 block simulations at the same corner; the trim rows from Icarus and the OpenROAD flow.
-signoff/pending lists no row: one listed miss of the trim bench, the long transistor record's
+signoff/pending holds no spec row, only project items: one listed miss of the trim bench, the long transistor record's
 agreement with the model (design review, Y6), and the parts of the plan not built yet (comp and
 rzlogic drawn, the macro, the decimator and the temperature front end).
 
