@@ -1,4 +1,4 @@
-"""Power-down, wake-up and the loop model against the transistors, from one whole-modulator run."""
+"""Power-down, wake-up and the loop model against the transistors: one whole-modulator run and one pulse response."""
 
 import os
 import sys
@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lahmon import blocks, density, loop, powerdown, wrdata
+from lahmon import blocks, density, loop, powerdown, pulse, wrdata
 from lahmon.density import MeasureError
 
 AGREE_COLUMNS = ("time", "clk", "dout", "int1p", "int1n", "int2p", "int2n")
@@ -52,7 +52,8 @@ def compare(run, figures):
 
 def bench():
     """The block figures at the corner without the noise decks, then the modulator from a power-down,
-    then its power-down figures and the comparison over the 256 clocks after 32 that follow the wake-up."""
+    then its power-down figures and the comparison over the 256 clocks after 32 that follow the wake-up,
+    then the loop filter's response to one DAC pulse on both."""
     setting = blocks.environment()
     try:
         vin_fs = float(os.environ["SIGNOFF_VIN_FS"])
@@ -69,6 +70,12 @@ def bench():
     run = powerdown.load(folder)
     result = powerdown.pd_figures(run)
     result.update(compare(run, figures))
+
+    # PULSE RESPONSE
+    params.unlink()
+    deck = modulator_deck(setting["header"], setting["netlist"], vin_fs, deck=pulse.DECK)
+    blocks.run_deck(folder, "pulse", deck, list(pulse.TRACES), timings, search=os.getcwd())
+    result.update(pulse.measure(folder, figures))
     for name in ("rin1_ohm", "rdac1_ohm", "rin2_ohm", "rdac2_ohm"):
         result[name.replace("_ohm", "_kohm")] = figures[name] / 1e3
     for name in ("ci1_f", "ci2_f"):
