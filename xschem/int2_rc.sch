@@ -45,7 +45,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 280 0 0 0 {name=Rinp4_2 L=50.07 model=res_
 C {lab_pin.sym} 280 -30 0 0 {name=l9022 sig_type=std_logic lab=rinp4_1}
 C {lab_pin.sym} 280 30 0 0 {name=l9023 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 260 0 0 0 {name=l9024 sig_type=std_logic lab=vss}
-T {Rin2 451k: 8 units of 56.4k (W 0.35, L 50.07); c1 = 0.4 with Ci2. Narrow, because the poly's own capacitance delays int1 into int2} 0 60 0 0 0.2 0.2 {}
+T {Rin2: 8 units of W 0.35, L 50.07, 406k at tt and 27 C in the sign-off models (50.8k a unit) and 451k through sky130.lib.spice, so c1 is 0.44 rather than 0.4 with Ci2. Narrow, because the poly's own capacitance delays int1 into int2} 0 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 200 0 0 {name=Rdacp1 L=88.71 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 170 0 0 {name=l9025 sig_type=std_logic lab=dacp}
 C {lab_pin.sym} 0 230 0 0 {name=l9026 sig_type=std_logic lab=dacp1}
@@ -78,7 +78,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 560 200 0 0 {name=Rdacp8 L=88.71 model=res
 C {lab_pin.sym} 560 170 0 0 {name=l9067 sig_type=std_logic lab=dacp7}
 C {lab_pin.sym} 560 230 0 0 {name=l9068 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 540 200 0 0 {name=l9069 sig_type=std_logic lab=vss}
-T {Rdac2 798.6k = 1.77 Rin2: 8 units of 99.8k (W 0.35, L 88.71), k2/k1 = 2.36 at nominal RC, the loop model's choice over the corners. At 1.41 um its 1.1 pF to substrate delayed the DAC2 pulse by about 170 ns; 16 shorter units tripled the delay once drawn, through their joints} 0 260 0 0 0.2 0.2 {}
+T {Rdac2 = 1.77 Rin2: 8 units of W 0.35, L 88.71, 714k at tt in the sign-off models and 799k through sky130.lib.spice. k2/k1 = 2.36 at nominal RC either way, because it follows Rin2/Rdac2, the loop model's choice over the corners. At 1.41 um its 1.1 pF to substrate delayed the DAC2 pulse by about 170 ns; 16 shorter units tripled the delay once drawn, through their joints} 0 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=Cip1_1 model=cap_mim_m3_1 W=25.57 L=25.57 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 0 {name=l9073 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 0 430 0 0 {name=l9074 sig_type=std_logic lab=outp}
@@ -118,7 +118,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1180 0 0 0 {name=Rinn4_2 L=50.07 model=res
 C {lab_pin.sym} 1180 -30 0 0 {name=l9098 sig_type=std_logic lab=rinn4_1}
 C {lab_pin.sym} 1180 30 0 0 {name=l9099 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 1160 0 0 0 {name=l9100 sig_type=std_logic lab=vss}
-T {Rin2 451k: 8 units of 56.4k (W 0.35, L 50.07); c1 = 0.4 with Ci2. Narrow, because the poly's own capacitance delays int1 into int2} 900 60 0 0 0.2 0.2 {}
+T {Rin2: 8 units of W 0.35, L 50.07, 406k at tt and 27 C in the sign-off models (50.8k a unit) and 451k through sky130.lib.spice, so c1 is 0.44 rather than 0.4 with Ci2. Narrow, because the poly's own capacitance delays int1 into int2} 900 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 900 200 0 0 {name=Rdacn1 L=88.71 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 170 0 0 {name=l9101 sig_type=std_logic lab=dacn}
 C {lab_pin.sym} 900 230 0 0 {name=l9102 sig_type=std_logic lab=dacn1}
@@ -151,7 +151,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1460 200 0 0 {name=Rdacn8 L=88.71 model=re
 C {lab_pin.sym} 1460 170 0 0 {name=l9143 sig_type=std_logic lab=dacn7}
 C {lab_pin.sym} 1460 230 0 0 {name=l9144 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 1440 200 0 0 {name=l9145 sig_type=std_logic lab=vss}
-T {Rdac2 798.6k = 1.77 Rin2: 8 units of 99.8k (W 0.35, L 88.71), k2/k1 = 2.36 at nominal RC, the loop model's choice over the corners. At 1.41 um its 1.1 pF to substrate delayed the DAC2 pulse by about 170 ns; 16 shorter units tripled the delay once drawn, through their joints} 900 260 0 0 0.2 0.2 {}
+T {Rdac2 = 1.77 Rin2: 8 units of W 0.35, L 88.71, 714k at tt in the sign-off models and 799k through sky130.lib.spice. k2/k1 = 2.36 at nominal RC either way, because it follows Rin2/Rdac2, the loop model's choice over the corners. At 1.41 um its 1.1 pF to substrate delayed the DAC2 pulse by about 170 ns; 16 shorter units tripled the delay once drawn, through their joints} 900 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 400 0 0 {name=Cin1_1 model=cap_mim_m3_1 W=25.57 L=25.57 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 370 0 0 {name=l9149 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 900 430 0 0 {name=l9150 sig_type=std_logic lab=outn}
