@@ -13,6 +13,8 @@ CONFIGURATIONS = (
     (("signoff/integ2.limits.toml",), "build/signoff/integ2/spec/values.csv"),
     (("signoff/dac.limits.toml", "signoff/dac.toml"), "build/signoff/dac/spec/values.csv"),
     (("signoff/bias.limits.toml", "signoff/bias.toml"), "build/signoff/bias/spec/values.csv"),
+    (("signoff/quantizer.limits.toml", "signoff/quantizer.toml"), "build/signoff/quantizer/spec/values.csv"),
+    (("signoff/macro.limits.toml",), "build/signoff/macro/spec/values.csv"),
 )
 ORIGINS = {"model.": "model", "trim_bench.": "Icarus", "trim_flow.": "OpenROAD flow"}
 OUTPUT = Path("doc/datasheet_results.rst")
