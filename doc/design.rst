@@ -27,11 +27,19 @@ swings of review case R4 (Rdac2 choice, below), so Rdac2 is 0.85 of its first va
      - Rin1/2 = 225.5 kΩ
      - gives the half-period pulse the input's average weight
    * - c1 = 1/(fs Rin2 Ci2)
-     - 0.4
-     - Rin2 = 451 kΩ, Ci2 = 2.77 pF
+     - 0.44
+     - Rin2 = 406 kΩ, Ci2 = 2.77 pF
    * - a2 = 1/(fs 2 Rdac2 Ci2)
-     - 0.113
-     - Rdac2 = 798.6 kΩ = 1.77 Rin2, so k2/k1 = a2/(a1 c1) = 2.36
+     - 0.126
+     - Rdac2 = 714 kΩ = 1.77 Rin2, so k2/k1 = a2/(a1 c1) = 2.36
+
+The values are those of the sign-off's models at tt and 27 °C. The 0.35 µm units of Rin2 and Rdac2 read
+10 % higher through sky130.lib.spice (451 kΩ and 799 kΩ), where c1 is 0.4 and a2 0.113, and the
+schematic gives both. The two model sets agree within 0.2 % on the 1.41 µm units of Rin1 and Rdac1.
+Rin2 and Rdac2 are units of the same width, so k2/k1 and the noise transfer do not depend on which set
+is right. int2's gain from int1 and from DAC2 does, and with it int2's swing. The Rdac2 choice below and
+review case R4's swing limits were both taken from the model bench's block figures, which signoff
+simulates with its own models, so they hold on the values in this table.
 
 The ones density is (1 + vin/FS)/2 with FS = 1 V. It depends only on Rdac1/Rin1, the references and the
 pulse width, never on RC. The pulse width is the clock's low time, so FS scales as 2(1 - D) for a clock
@@ -73,7 +81,7 @@ can be interdigitated, and every MIM unit is at most 30 µm a side.
        23.32 µm, with the drawn fringe 9.22 pF), both sides
      - inp inn dacp dacn sump sumn outp outn vss
    * - int2_rc
-     - Rin2 (8 units of 56.4 kΩ) and Rdac2 (8 units of 99.8 kΩ), both res_high_po 0.35 µm so that
+     - Rin2 (8 units of 50.8 kΩ) and Rdac2 (8 units of 89.2 kΩ), both res_high_po 0.35 µm so that
        their poly capacitance doesn't delay the DAC2 pulse, Ci2 (2 units of 25.57 µm, with the drawn
        fringe 2.77 pF), both sides
      - inp inn dacp dacn sump sumn outp outn vss
@@ -273,6 +281,25 @@ on the group alone: integ1 (ota1_gain), integ2 (ota2_pm), dac (dac_cell_switch) 
      - PMOS mirror as dummy, MP1 MP0 MP2 MP2 MP0 MP1, dummy in drain-sharing pairs, so the three share
        one centroid; NMOS mirror dummy, MN0 MN1 MN1 MN0, dummy. The 16 divider units in one row with a
        dummy at each end and vcm from the centre joint.
+
+Magic extracts every finger as its own transistor, so ota1 alone came out as 227 transistors, 36 of
+them dummies with all four terminals on one net. ``make merged`` takes Magic's extraction of each drawn
+cell with transistors through the cell's own configuration (``signoff extract``) and writes
+build/merged/CELL.spice with lahmon/fingers.py: the fingers that share gate, bulk, model, length, width
+and the pair of source and drain nets become one instance of the kit's device with m and mult set to
+their count, each copy with the group's mean junction areas, and a transistor whose four terminals sit
+on one net is dropped. Every capacitor and resistor stays as extracted. The rows of
+signoff/lahmon.toml simulate these netlists (the cells' ``extracted`` keys), and signoff matches each
+against its schematic. The configurations of kind analog keep Magic's own extraction.
+
+- ota1 goes from 227 transistors to 61 instances, ota2 from 70 to 29, dac_sw from 31 to 10, bias
+  from 30 to 11 and comp from 43 to 27; rzlogic has no parallel fingers.
+- The kit's mismatch term scales as 1/sqrt(l w mult), so one draw for a group of k fingers has the
+  spread of the k independent draws averaged, and the mismatch rows keep their statistics. Gradients
+  across a common-centroid group are not modelled either way.
+- On the pulse deck at tt the merged and the unmerged netlists gave the same response within 0.1 mV and
+  the integrators at clock 20 within 0.2 mV, in 30 s of one thread against 54 s (comp and rzlogic
+  as schematics).
 
 The areas are those that signoff printed for each configuration in the CI run that the README names.
 The first-stage nets of ota1 run on metal3 channels across the cell and carry about 180 fF each, and
@@ -521,7 +548,7 @@ under a tenth of the resistors', so the noise budget's 5e-10 V² for OTA1 is far
 integrators stay within the ±0.5 V and ±0.8 V that review case R4 asked for at -6 dBFS. The noise terms
 come from .noise densities and are estimates.
 
-With every leaf but comp and rzlogic drawn and Rdac2 at 798.6 kΩ, the CI run that the README names
+With every leaf but comp and rzlogic drawn and Rdac2 at 714 kΩ, the CI run that the README names
 gives 79.0 dB to 81.1 dB, worst at ss_hot. Against the table above, the drawn int2_rc's joints
 lengthened the DAC2 delay (6.1 ns to 9.7 ns at the corners against 3.6 ns to 7.0 ns), and the lower
 Rdac2 moved the worst corner from ff_hot to ss_hot (Rdac2 choice). The DAC delays matter: at tt with
@@ -546,6 +573,34 @@ model then counts the same 256 clocks as the transistors. The count depends on t
 state at clock 32, not on how it was reached, so the power-down before it does not bias the
 comparison. In the CI run that the README names the two counts differed by one at most
 (model_agreement within ±0.78 %FS at every corner).
+
+Pulse response
+~~~~~~~~~~~~~~
+
+One record of the chaotic loop cannot hold the model to the transistors closely: over 16 phases of the
+sine, the model's own noiseless SNDR on one 8,192-clock record spreads by 1.5 dB to 1.7 dB rms at every
+corner. The loop filter's sampled response to one DAC pulse carries what decides the noise transfer (the
+coefficients, each DAC's charge and delay and the integrators' leak), and it is resolved to well under
+a millivolt in a few clocks. The agree bench measures it on transistors after the agreement run
+(benches/pulse.sp, lahmon/pulse.py):
+
+- The whole modulator starts from the supply ramp with its loop closed and both inputs at vcm, so both
+  integrators are near zero when the pattern starts.
+- At clock 20 rzlogic's q is taken from a bench source through 1 kΩ in place of the comparator, whose
+  decision is dropped while it still loads int2 and takes its clock. The bits alternate, 1 at even
+  clocks.
+- The run is repeated with bit 22 inverted. Half the difference of int1 and int2 at each following
+  rising edge is the response to one pulse, with the offsets and the pattern's own swing cancelled to
+  first order.
+- The loop model, with the block figures that the bench measured at the corner, is started from the
+  transistors' int1 and int2 at clock 20 and runs both patterns with its bits forced.
+
+The row pulse_response holds the worst difference over the eight edges after the pulse, on int1 and
+int2, to 2 mV. At tt the transistors read 0.111, 0.119, 0.119 V on int1 and -0.122, -0.185, -0.237 V on
+int2 (the model within 0.5 mV), and the model without its DAC delays moves int2's first sample by
+4.4 mV, so the row would catch a model that left them out. At ss_hot the difference was 0.27 mV
+(signoff sim of the agree bench at commit 99ed9e0, comp and rzlogic as schematics). The long records
+stay outside CI (Long record on transistors).
 
 gm choice
 ~~~~~~~~~
@@ -590,7 +645,8 @@ Rdac2 at 939.6 kΩ (doc/k2_sweep.rst).
   worst corner is ss_hot at 79.1 dB, ff_hot gains 1.1 dB, and both integrators stay within R4 at every
   corner (int2 0.67 V at -2 dBFS at ff_hot). At 0.9 ff_hot's int2 reaches 0.85 V.
 
-Rdac2 is therefore 0.85 of its first value, 798.6 kΩ, so k2/k1 is 2.36 at nominal RC. The worst SNDR
+Rdac2 is therefore 0.85 of its first value, 714 kΩ at tt in the sign-off's models (798.6 kΩ through
+sky130.lib.spice), so k2/k1 is 2.36 at nominal RC. The worst SNDR
 does not move, and the stretch row stays about 1 dB short at the worst corner; the gain is the swing
 margin at ff_hot. The first look at the block figures of the CI run before any leaf but integrator 1
 was drawn had promised about 1 dB at ff_hot from 10 % less Rdac2. That is what ff_hot gained, but the
