@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 CONFIG  := signoff/lahmon.toml
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist layout pictures sim crossings long-spectrum gm-sweep model-curves psrr-curve k2-sweep trim-bench trim-flow test signoff clean
+.PHONY: all netlist layout merged pictures sim crossings long-spectrum gm-sweep model-curves psrr-curve k2-sweep trim-bench trim-flow test signoff clean
 
 all: netlist
 
@@ -16,7 +16,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	xschem -n -s -q -x --rcfile xschem/xschemrc -o $(@D) -N $(@F) $< >$(@D)/$*.xschem.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subckt in $@"; cat $(@D)/$*.xschem.log; exit 1; }
 
-LAYOUTS := ota1 ota2 int1_rc int2_rc dac_sw bias
+LAYOUTS := ota1 ota2 int1_rc int2_rc dac_sw bias comp rzlogic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
@@ -28,15 +28,45 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.magic.log 2>&1 || { tail -20 $*.magic.log; exit 1; }
 	@test -s $@ || { echo "no GDS from $<"; tail -20 $(@D)/$*.magic.log; exit 1; }
 
+# Magic's extraction of every drawn cell with transistors and of the macro, through signoff, and the
+# same netlist with the parallel fingers of each transistor merged (lahmon/fingers.py), which the rows
+# of signoff/lahmon.toml and signoff/macro.toml simulate.
+# Each cell is extracted through the configuration of kind analog that holds its layout.
+MERGED := ota1 ota2 dac_sw bias comp rzlogic lahmon
+GROUP_ota1 := integ1
+GROUP_ota2 := integ2
+GROUP_dac_sw := dac
+GROUP_bias := bias
+GROUP_comp := quantizer
+GROUP_rzlogic := quantizer
+GROUP_lahmon := macro
+
+# The macro's configuration simulates the merged netlist itself, so its extraction runs without it.
+EXTRACT_lahmon := -D merged_netlist=
+
+merged: $(MERGED:%=build/merged/%.spice)
+
+define merge-fingers
+	@mkdir -p $(@D)
+	signoff extract signoff/$(GROUP_$*).toml $* $(EXTRACT_$*) --out $(@D)/$*.extract >$(@D)/$*.extract.log 2>&1 || { cat $(@D)/$*.extract.log; exit 1; }
+	$(PYTHON) -m lahmon.fingers build/extracted/$*.spice $@
+endef
+
+build/merged/%.spice: build/layout/%.gds build/netlist/%.spice lahmon/fingers.py
+	$(merge-fingers)
+
+build/merged/lahmon.spice: build/merged/%.spice: build/layout/%.gds build/netlist/lahmon_macro.spice lahmon/fingers.py
+	$(merge-fingers)
+
 # The layout pictures in doc/ are drawn from the built GDS by layout/picture.py.
 pictures: layout
 	for cell in $(LAYOUTS); do $(PYTHON_EXE) layout/picture.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
-sim: netlist
+sim: netlist layout merged
 	$(PYTHON) -m lahmon.sim
 
 # Once, outside CI: every block bench at the crossings of the ranges, into doc/crossings.rst.
-crossings: netlist layout
+crossings: netlist layout merged
 	$(PYTHON) -m lahmon.crossings
 
 # Hours on one thread, so it stays out of CI and out of signoff/.
@@ -46,7 +76,7 @@ BIN    ?= 5
 RELTOL ?= 1e-4
 LONG   := build/long_spectrum/$(CORNER)-$(RELTOL)-$(shell git rev-parse --short HEAD)
 
-long-spectrum: netlist layout
+long-spectrum: netlist layout merged
 	signoff sim benches/long.toml long_sine --corner $(CORNER) --at clocks=$(CLOCKS) --at bin=$(BIN) --at reltol=$(RELTOL) --out $(LONG)
 	cp $(LONG)/spec/long_sine/$(CORNER)*/spectrum.png build/long_spectrum_$(CORNER)_$(RELTOL).png
 	@echo "picture build/long_spectrum_$(CORNER)_$(RELTOL).png"
@@ -88,12 +118,12 @@ k2-sweep: $(K2_CORNERS:%=build/gm_sweep/%/blocks.json)
 	$(PYTHON) -m lahmon.k2_sweep $^ --doc doc --workers $(K2_WORKERS)
 
 # The datasheet's supply rejection curve at tt, drawn integrator 1 without mismatch
-psrr-curve: netlist layout
+psrr-curve: netlist layout merged
 	signoff sim $(CONFIG) psrr --corner tt --samples 0 --out build/psrr
 	$(PYTHON) -m lahmon.psrr_curve build/psrr/spec/psrr/tt doc/psrr_tt.png \
 	  --title "tt, drawn integrator 1, commit $(shell git rev-parse --short HEAD)"
 
-build/gm_sweep/%/blocks.json: | netlist layout
+build/gm_sweep/%/blocks.json: | netlist layout merged
 	signoff sim $(CONFIG) model --corner $* --out build/gm_sweep/$*/run
 	cp build/gm_sweep/$*/run/spec/model/$(*)*/blocks.json $@
 
@@ -103,7 +133,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # idle in their serial parts (DRC, LVS, extraction). Each log is printed whole when all have ended.
 LOGS := build/logs
 
-test: netlist layout
+test: netlist layout merged
 	@rm -rf $(LOGS) && mkdir -p $(LOGS)
 	@{ $(PYTHON) -m pytest -q tests >$(LOGS)/pytest.log 2>&1; echo $$? >$(LOGS)/pytest.rc; } & \
 	for config in $(CONFIGS); do \
@@ -119,3 +149,25 @@ test: netlist layout
 
 clean:
 	rm -rf build
+
+# MACRO
+# The macro's LVS reference joins the leaves' netlists with the hand-written levels above them.
+MACRO_LEAVES := ota1 ota2 int1_rc int2_rc dac_sw comp rzlogic bias
+MACRO_LEVELS := spice/integ1.spice spice/integ2.spice spice/lahmon.spice
+
+netlist: build/netlist/lahmon_macro.spice
+layout: build/layout/lahmon.gds
+
+build/netlist/lahmon_macro.spice: $(MACRO_LEAVES:%=build/netlist/%.spice) $(MACRO_LEVELS)
+	@mkdir -p $(@D)
+	{ echo "* Generated by the Makefile's rule for $@, from the leaf netlists and spice/"; \
+	  for file in $^; do echo; cat $$file; done; } >$@
+
+# Magic writes lahmon.lef in the same run as the GDS.
+build/layout/lahmon.gds: $(MACRO_LEAVES:%=build/layout/%.gds)
+build/layout/lahmon.lef: build/layout/lahmon.gds
+
+pictures: doc/lahmon_layout.png
+
+doc/lahmon_layout.png: build/layout/lahmon.gds
+	$(PYTHON_EXE) layout/picture.py $< $@

@@ -14,6 +14,8 @@ import sys
 from pathlib import Path
 
 DIFFUSION = ("ad", "pd", "as", "ps")
+SCALES = (("meg", 1e6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3), ("u", 1e-6), ("n", 1e-9),
+          ("p", 1e-12), ("f", 1e-15))
 NEEDED = DIFFUSION + ("w", "l")
 
 
@@ -34,6 +36,15 @@ def logical_lines(text):
     return lines
 
 
+def number_of(text):
+    """A SPICE number, with its scale suffix (1.04886k)."""
+    lowered = text.lower()
+    for suffix, scale in SCALES:
+        if lowered.endswith(suffix):
+            return float(lowered[:-len(suffix)]) * scale
+    return float(lowered)
+
+
 def transistor(fields, number):
     """(model, d, g, s, b, parameters) of a kit MOS instance, or None for any other line."""
     models = [k for k, field in enumerate(fields) if "fet_" in field and field.startswith("sky130_fd_pr__")]
@@ -48,7 +59,7 @@ def transistor(fields, number):
         if not sep:
             raise FingerError(f"line {number}: {field!r} is not name=value")
         try:
-            params[name.lower()] = float(value)
+            params[name.lower()] = number_of(value)
         except ValueError:
             raise FingerError(f"line {number}: {field!r} is not a number") from None
     missing = [name for name in NEEDED if name not in params]

@@ -7,7 +7,7 @@ EXTRACTED = """* cell, extracted by Magic
 X0 a g b vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2.6 as=0.6 ps=5.2 w=1 l=0.15
 X1 b g a vss sky130_fd_pr__nfet_01v8 ad=0.9 pd=7.8 as=0.3
 + ps=2.6 w=1 l=0.15
-X2 a g b vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2.6 as=0.3 ps=2.6 w=1 l=0.15
+X2 a g b vss sky130_fd_pr__nfet_01v8 ad=300m pd=2.6 as=0.3 ps=0.0026k w=1 l=0.15
 X3 a vdd b vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2.6 as=0.3 ps=2.6 w=1 l=0.15
 X4 a g b vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2.6 as=0.3 ps=2.6 w=2 l=0.15
 X5 a g b vss sky130_fd_pr__nfet_01v8_lvt ad=0.3 pd=2.6 as=0.3 ps=2.6 w=1 l=0.15
@@ -81,6 +81,7 @@ def test_main_writes_a_marked_file(tmp_path):
     ("X9 a g b sky130_fd_pr__nfet_01v8 ad=0.3 pd=2.6 as=0.3 ps=2.6 w=1 l=0.15", "3 terminals"),
     ("X9 a g b vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2.6 as=0.3 ps=2.6 w=1", "no l"),
     ("X9 a g b vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2.6 as=0.3 ps=2.6 w=one l=0.15", "not a number"),
+    ("X9 a g b vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2.6 as=0.3 ps=2.6x w=1 l=0.15", "not a number"),
     ("X9 a g b vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2.6 as=0.3 ps=2.6 w=1 l=0.15 nf=2", "nf not expected"),
 ])
 def test_garbled_transistor_fails(line, message):
