@@ -364,3 +364,71 @@ Layout
   0.8 V of R4; at -6 dBFS it was 0.62 V. The Rdac2 sweep holds both integrators to R4 at both
   amplitudes, and Rdac2 at 0.85 of that value gives 0.51 V and 0.67 V there (Rdac2 choice).
 
+
+Quantizer, macro and run time
+-----------------------------
+
+- **Comparator offset above 40 mV.** The first drawing of comp ran its tracks in the order dl dr ol or
+  in every channel, so dr lay beside ol (6.4 fF against 0.5 fF for dl to or) and or beside vdd and clk,
+  and the testbench's offset search ran into its 40 mV end. The track orders now read the same from
+  either end with each pair's nets exchanged, the input gates leave below the pair and the clk trunk
+  sits off the axis. The mean offset of the drawn cell is 1 mV to 2 mV, from ol carrying 1.6 fF more
+  than or.
+- **Comparator dummies seen as devices.** The input pair's dummy fingers shared a diffusion strip with
+  the tail, so each was extracted as a tail-to-vss transistor with its gate on vss, which LVS does not
+  drop. Every finger now has its own diffusion and the dummies are tied wholly to vss.
+- **Gate stubs too close in the cross-coupled pairs.** At L = 0.3 µm with one diffusion per finger, a
+  gate stub ran 0.29 µm from the strip stubs (met2.2). The NMOS gates now leave downward and the PMOS
+  drains upward, each away from the strips.
+- **Drawn comparator slower than its schematic.** Long parallel metal4 trunks put 5 fF from ol to dl,
+  and a clk trunk on the axis 6 fF on each of ol and or, so a 1 mV decision took 8.2 ns at ss_cold.
+  Moving the trunks apart and the reset devices beside the cross pairs gave 5.2 ns, and turning the
+  cross pairs' sources to face each other 4.2 ns (1.58 ns on the schematic, limit 20 ns). With every
+  extracted capacitor removed the drawn devices give the schematic's 1.53 ns again, so the rest is the
+  wiring of dl, dr, ol, or and the logic nets, each 11 fF to 24 fF.
+- **Drawn rzlogic slower than its schematic.** The first drawing put all eleven routing tracks in one
+  channel between the rows, so every inverter's drain and gate line crossed the whole channel and the
+  weak delay-chain nodes gained 5 fF to 10 fF each; rz and rzb ran side by side, switching in opposite
+  directions, with 3.4 fF between them. The worst pulse edge read 2.71 ns at ss_cold against the 2 ns
+  row. Nets between neighbouring columns now take a two-track band, long nets run over the NMOS row at
+  1.2 µm pitch with quiet neighbours, the delay chain is turned so that ck stays short, and the gate
+  lines leave through the lower edge, which gave 1.98 ns on the cell alone.
+- **Metal2 notches in rzlogic.** A band track level with the NMOS gate pins left notches between the
+  via1 and via2 pads on 0.2 µm stubs (met2.2). The stubs are now as wide as the pads, 0.28 µm.
+- **Gate lines four times their estimate.** The bus that takes up, upb, dn, dnb, rz and rzb from
+  rzlogic at the macro's far end to the dac_sw beside int1_rc is about 850 µm long, and Magic's
+  extraction of the macro gives it 111 fF to 119 fF a line, against the 25 fF that spice/wires.spice
+  had assumed. The first bus at 1.5 µm pitch with rzlogic low in its column gave 160 fF to 185 fF and
+  90 fF between up and upb; a 3 µm pitch with rzlogic under the bus brought it down. With that load in
+  the rzlogic testbench the drawn cell's worst pulse edge read 3.91 ns at ss_cold and the largest
+  break-before-make gap 1.08 ns (rows of 2 ns and 1 ns), so rzlogic's output stages were resized for
+  the bus. wires.spice now carries the macro's extracted wiring on every net that it lists, and the
+  rzlogic and comparator testbenches place the bus on the gate lines.
+- **Clock coupling in the macro.** clk and pd side by side coupled 21.6 fF, and clkc beside q 19.7 fF.
+  The channel was reordered, which brought clk to pd to about 7 fF, and a vss track now runs between
+  clkc and q (4.6 fF).
+- **Metal3 least area on via stacks.** A via2 and via3 stack onto a strap left a metal3 landing below
+  0.24 µm². The stack now paints a 0.6 µm pad on every metal that it passes.
+- **Via4 pitch and metal5 slivers.** Two via4 on the side straps sat at 1.5 µm centres where 1.6 µm is
+  needed, and via4 landings of 1.42 µm stood out of 3.0 µm metal5 straps as 0.01 µm slivers. The vias
+  are 1.6 µm apart and the straps 3.2 µm wide.
+- **Reference risers at dac_sw.** vrefp and vrefn rise through the 2 µm gap between the cell's own
+  metal4 risers, and vrefp's via4 landing came within 0.11 µm of vrefn. vrefn now steps 3 µm aside on
+  metal3 before it rises. The offsets follow today's dac_sw metal4 and must be checked again if dac_sw
+  is redrawn.
+- **LEF origin off the edge.** Routes that end at the lower edge overhung it by half a wire, and the
+  LEF's origin moved to (0, 0.2). They now end half a wire inside the edge.
+- **Gate pins moved under the macro.** When rzlogic's gate pins moved to its lower edge, the macro
+  still took all six out sideways at one height and shorted them (LVS left up to rzb unmatched). The
+  macro now reads each pin's position and layer from the leaf's labels and takes it out through its
+  nearest edge.
+- **Generated device cells read twice.** Eleven of Magic's generated device cells appear under the same
+  name in two or three leaves. They are equal today, but Magic's default on reading a second GDS would
+  keep only one, so the macro reads the leaves with ``gds unique true`` and each leaf keeps its own.
+- **Pulse bench drove int2 into its limit.** The first pulse deck forced the alternating pattern from
+  the supply ramp on, so the loop was open through the start-up. int1 settled about 77 mV off zero,
+  int2 integrated that and reached 1.1 V by clock 30, and the last four samples of the response no
+  longer followed the first. The deck now runs the loop closed until clock 20 and forces the pattern
+  from there, so both integrators start it near zero.
+- **Scaled numbers in the macro's extraction.** Magic writes large perimeters with a scale suffix
+  (ps=1.04886k), which the first finger merger refused. lahmon/fingers.py reads SPICE suffixes.
