@@ -32,13 +32,13 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 # same netlist with the parallel fingers of each transistor merged (lahmon/fingers.py), which the rows
 # of signoff/lahmon.toml and signoff/macro.toml simulate.
 # Each cell is extracted through the configuration of kind analog that holds its layout.
-MERGED := ota1 ota2 dac_sw bias comp rzlogic lahmon
+# dac_sw and rzlogic stay with signoff's own extraction, because planted faults redraw them and a
+# layout that no longer matches its schematic gets no merged netlist.
+MERGED := ota1 ota2 bias comp lahmon
 GROUP_ota1 := integ1
 GROUP_ota2 := integ2
-GROUP_dac_sw := dac
 GROUP_bias := bias
 GROUP_comp := quantizer
-GROUP_rzlogic := quantizer
 GROUP_lahmon := macro
 
 # The macro's configuration simulates the merged netlist itself, so its extraction runs without it.

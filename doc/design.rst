@@ -289,11 +289,16 @@ build/merged/CELL.spice with lahmon/fingers.py: the fingers that share gate, bul
 and the pair of source and drain nets become one instance of the kit's device with m and mult set to
 their count, each copy with the group's mean junction areas, and a transistor whose four terminals sit
 on one net is dropped. Every capacitor and resistor stays as extracted. The rows of
-signoff/lahmon.toml simulate these netlists (the cells' ``extracted`` keys), and signoff matches each
-against its schematic. The configurations of kind analog keep Magic's own extraction.
+signoff/lahmon.toml and signoff/macro.toml simulate these netlists (the cells' ``extracted`` keys),
+and signoff matches each against its schematic. The configurations integ1, integ2, dac, bias and
+quantizer keep Magic's own extraction, so each drawn cell's own row is judged on it.
 
-- ota1 goes from 227 transistors to 61 instances, ota2 from 70 to 29, dac_sw from 31 to 10, bias
-  from 30 to 11 and comp from 43 to 27; rzlogic has no parallel fingers.
+- ota1 goes from 227 transistors to 61 instances, ota2 from 70 to 29, bias from 30 to 11 and comp
+  from 43 to 27, and the macro from 498 to 214.
+- dac_sw and rzlogic keep signoff's own extraction in signoff/lahmon.toml. Planted faults redraw both,
+  and ``signoff extract`` writes no netlist for a layout that no longer matches its schematic, so a
+  merged netlist could not follow the fault. rzlogic has no parallel fingers, and dac_sw's 31
+  transistors would become 10.
 - The kit's mismatch term scales as 1/sqrt(l w mult), so one draw for a group of k fingers has the
   spread of the k independent draws averaged, and the mismatch rows keep their statistics. Gradients
   across a common-centroid group are not modelled either way.
@@ -704,8 +709,8 @@ The two tolerances agree within 1.1 dB, just outside the 1 dB we asked of them, 
 tolerance. We did not close either gap. The model's own SNDR on this record spreads by 1.1 dB rms when
 only the sine's phase changes, so one 8,192-clock record cannot resolve 1 dB, and a second tolerance
 or a second transistor record changes the quantization pattern as much as a phase does. The model's
-figure is the lower one, so the sndr row, which the model decides, is not flattered. Both gaps stay
-listed in signoff/pending (long_record). The one effect that the comparison did bring out was the DAC2
+figure is the lower one, so the sndr row, which the model decides, is not flattered. Both gaps were
+listed in signoff/pending until the pulse response replaced this check (below). The one effect that the comparison did bring out was the DAC2
 resistor's delay (design notes, Whole modulator): the record before the fix read 78.2 dB, 5 dB below
 the same record after it, and the model now carries each DAC's measured delay.
 
@@ -717,12 +722,35 @@ record took 2 hours 11 minutes (1e-4) and 1 hour 12 minutes (1e-3) of one thread
 the machine's other cores.
 
 The review of that work (Y6) reported a record at a slow corner several dB below the model's noiseless
-figure, the excess in the top octave, and the model below the transistors at ss_cold and tt. We did
-not reproduce it. One ss_hot record (reltol 1e-4) was started on commit 8655c0c and stopped unfinished
-after about 2.5 hours to free the machine for the CI timing, so no record of this design stands
-against the model at ss_hot, ss_cold or tt. The one effect found on the way is the drawn int2_rc's
-DAC2 delay (Layout), which the model already carries as it measures each DAC's delay at the corner.
-The comparison stays listed in signoff/pending (long_record).
+figure. A later review (Z1) showed that one such record cannot decide it: with the block figures of
+the CI run of commit 9587237 and every noise source off, the model's noiseless SNDR on the same bin-5
+record spreads over 16 phases of the sine by 1.5 dB to 1.7 dB rms at every corner, so a transistor
+record and the model's record of the same phase differ by about 2.3 dB rms even where the model is
+exact. That review's own records of commit 9587237 (``make long-spectrum``, reltol 1e-4, every leaf but
+comp and rzlogic extracted) each lie inside the model's 16-phase range at its corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors (dB)
+     - Model, same phase (dB)
+     - Model, 16 phases: median and range (dB)
+   * - tt
+     - 82.2
+     - 80.5
+     - 82.2, 79.5 to 85.0
+   * - ss_hot
+     - 82.2
+     - 78.6
+     - 79.5, 75.2 to 83.4
+   * - ss_cold
+     - 79.2
+     - 81.4
+     - 81.0, 78.4 to 84.4
+
+The model is now held to the circuit by the pulse response (Pulse response), which resolves the loop
+filter to a fraction of a millivolt at every corner in CI. The long records stay outside CI.
 
 Trim logic
 ----------

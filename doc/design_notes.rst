@@ -184,8 +184,8 @@ Model and trim logic
   noiseless SNDR on the long record's sine was 83.9 dB against 82.1 dB on transistors (reltol 1e-3).
   The DAC pulses of the model arrived at once, while the poly resistors' own capacitance delays them.
   The block bench now measures each DAC's charge-centroid delay (5 ns to 10 ns) and the model lags each
-  pulse by it (commit 12e2763), which gives 81.3 dB on that record. The remaining gaps are listed in
-  signoff/pending (long_record).
+  pulse by it (commit 12e2763), which gives 81.3 dB on that record. The model is now held to the circuit by the pulse response
+  in CI, which one record cannot do (design document, Long record on transistors).
 - **Trim count cannot resolve a boundary.** An offset 0.05 mV from a step boundary leaves the two last
   counts 0.8 count apart, and the search kept the farther code (+2.20 mV, residual -0.30 mV). No change
   of the logic fixes this within 16,384 clocks a step, so the case stays in the testbench as a listed
