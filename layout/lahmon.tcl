@@ -11,12 +11,11 @@ set leaves {int1_rc ota1 bias ota2 int2_rc dac_sw comp rzlogic}
 gds unique true
 set present {}
 foreach leaf $leaves {
-    if {[file exists $leaf.gds]} {
-        gds read $leaf.gds
-        lappend present $leaf
-    } else {
-        puts stderr "lahmon: no $leaf.gds, its slot stays empty"
+    if {![file exists $leaf.gds]} {
+        error "lahmon: no $leaf.gds"
     }
+    gds read $leaf.gds
+    lappend present $leaf
 }
 
 # pins looked up in each leaf
@@ -38,8 +37,7 @@ foreach leaf $present {
     set outline($leaf) [lmap v [box values] {magic::i2u $v}]
     foreach net [dict get $ports $leaf] {
         if {[catch {findlabel $net}]} {
-            puts stderr "lahmon: no label $net in $leaf"
-            continue
+            error "lahmon: no label $net in $leaf"
         }
         lassign [lmap v [box values] {magic::i2u $v}] x1 y1 x2 y2
         select area label
