@@ -292,7 +292,7 @@ C {lab_pin.sym} 980 1090 0 1 {name=l87 sig_type=std_logic lab=qs}
 C {lab_pin.sym} 980 1060 0 1 {name=l88 sig_type=std_logic lab=vdd}
 T {RZ PHASE} -340 1290 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 1380 0 0 {name=MN12a
-W=1.5
+W=2
 L=0.15
 nf=1
 mult=1
@@ -303,9 +303,9 @@ C {lab_pin.sym} -320 1380 0 0 {name=l89 sig_type=std_logic lab=ck}
 C {lab_pin.sym} -280 1350 0 1 {name=l90 sig_type=std_logic lab=zn}
 C {lab_pin.sym} -280 1410 0 1 {name=l91 sig_type=std_logic lab=12_s1}
 C {lab_pin.sym} -280 1380 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {W/L 1.5/0.15 stack, 1/0.18 PMOS: rz waits for both pulse TGs to be off (upb and dnb high)} -225 1410 0 0 0.2 0.2 {}
+T {W/L 2/0.15 stack, 3/0.18 PMOS: rz waits for both pulse TGs to be off (the upb and dnb lines high), and zn drives the rz driver and the rzb predriver} -225 1410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 120 1380 0 0 {name=MN12b
-W=1.5
+W=2
 L=0.15
 nf=1
 mult=1
@@ -317,7 +317,7 @@ C {lab_pin.sym} 140 1350 0 1 {name=l94 sig_type=std_logic lab=12_s1}
 C {lab_pin.sym} 140 1410 0 1 {name=l95 sig_type=std_logic lab=12_s2}
 C {lab_pin.sym} 140 1380 0 1 {name=l96 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 540 1380 0 0 {name=MN12c
-W=1.5
+W=2
 L=0.15
 nf=1
 mult=1
@@ -329,7 +329,7 @@ C {lab_pin.sym} 560 1350 0 1 {name=l98 sig_type=std_logic lab=12_s2}
 C {lab_pin.sym} 560 1410 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 560 1380 0 1 {name=l100 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 960 1380 0 0 {name=MP12a
-W=1
+W=3
 L=0.18
 nf=1
 mult=1
@@ -341,7 +341,7 @@ C {lab_pin.sym} 980 1350 0 1 {name=l102 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 1410 0 1 {name=l103 sig_type=std_logic lab=zn}
 C {lab_pin.sym} 980 1380 0 1 {name=l104 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} -300 1540 0 0 {name=MP12b
-W=1
+W=3
 L=0.18
 nf=1
 mult=1
@@ -353,7 +353,7 @@ C {lab_pin.sym} -280 1510 0 1 {name=l106 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -280 1570 0 1 {name=l107 sig_type=std_logic lab=zn}
 C {lab_pin.sym} -280 1540 0 1 {name=l108 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 120 1540 0 0 {name=MP12c
-W=1
+W=3
 L=0.18
 nf=1
 mult=1
@@ -365,7 +365,7 @@ C {lab_pin.sym} 140 1510 0 1 {name=l110 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 140 1570 0 1 {name=l111 sig_type=std_logic lab=zn}
 C {lab_pin.sym} 140 1540 0 1 {name=l112 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 540 1540 0 0 {name=MN13
-W=1
+W=4
 L=0.15
 nf=1
 mult=1
@@ -376,9 +376,9 @@ C {lab_pin.sym} 520 1540 0 0 {name=l113 sig_type=std_logic lab=zn}
 C {lab_pin.sym} 560 1510 0 1 {name=l114 sig_type=std_logic lab=rz}
 C {lab_pin.sym} 560 1570 0 1 {name=l115 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 560 1540 0 1 {name=l116 sig_type=std_logic lab=vss}
-T {W/L 1/0.15 and 2/0.18: drives two rz NMOS} 615 1570 0 0 0.2 0.2 {}
+T {W/L 4/0.15 and 8/0.18: the rz line, two rz NMOS and 117 fF of bus} 615 1570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 1540 0 0 {name=MP13
-W=2
+W=8
 L=0.18
 nf=1
 mult=1
@@ -390,32 +390,58 @@ C {lab_pin.sym} 980 1510 0 1 {name=l118 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 1570 0 1 {name=l119 sig_type=std_logic lab=rz}
 C {lab_pin.sym} 980 1540 0 1 {name=l120 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -300 1700 0 0 {name=MN14
-W=1
+W=4
 L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} -320 1700 0 0 {name=l121 sig_type=std_logic lab=rz}
+C {lab_pin.sym} -320 1700 0 0 {name=l121 sig_type=std_logic lab=rzb_pre}
 C {lab_pin.sym} -280 1670 0 1 {name=l122 sig_type=std_logic lab=rzb}
 C {lab_pin.sym} -280 1730 0 1 {name=l123 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 1700 0 1 {name=l124 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 120 1700 0 0 {name=MP14
-W=2
+W=12
 L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 100 1700 0 0 {name=l125 sig_type=std_logic lab=rz}
+C {lab_pin.sym} 100 1700 0 0 {name=l125 sig_type=std_logic lab=rzb_pre}
 C {lab_pin.sym} 140 1670 0 1 {name=l126 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 140 1730 0 1 {name=l127 sig_type=std_logic lab=rzb}
 C {lab_pin.sym} 140 1700 0 1 {name=l128 sig_type=std_logic lab=vdd}
+T {W/L 4/0.15 and 12/0.18: the rzb line, two 10/0.35 rz PMOS and 119 fF of bus, and its rise starts every pulse} -225 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 540 1700 0 0 {name=MN14b
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 520 1700 0 0 {name=l961 sig_type=std_logic lab=zn}
+C {lab_pin.sym} 560 1670 0 1 {name=l962 sig_type=std_logic lab=rzb_pre}
+C {lab_pin.sym} 560 1730 0 1 {name=l963 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 560 1700 0 1 {name=l964 sig_type=std_logic lab=vss}
+T {W/L 2/0.15 and 4/0.18: local predriver, so rzb switches beside rz and not behind it} 615 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 1700 0 0 {name=MP14b
+W=4
+L=0.18
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 940 1700 0 0 {name=l965 sig_type=std_logic lab=zn}
+C {lab_pin.sym} 980 1670 0 1 {name=l966 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 1730 0 1 {name=l967 sig_type=std_logic lab=rzb_pre}
+C {lab_pin.sym} 980 1700 0 1 {name=l968 sig_type=std_logic lab=vdd}
 T {PULSE PHASE} -340 1930 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 2020 0 0 {name=MN15a
-W=1.5
+W=2
 L=0.15
 nf=1
 mult=1
@@ -426,9 +452,9 @@ C {lab_pin.sym} -320 2020 0 0 {name=l129 sig_type=std_logic lab=ckbd}
 C {lab_pin.sym} -280 1990 0 1 {name=l130 sig_type=std_logic lab=upn}
 C {lab_pin.sym} -280 2050 0 1 {name=l131 sig_type=std_logic lab=15_s1}
 C {lab_pin.sym} -280 2020 0 1 {name=l132 sig_type=std_logic lab=vss}
-T {W/L 1.5/0.15 stack, 1/0.18 PMOS: pulses wait for the rz TG to be off (rzb high)} -225 2050 0 0 0.2 0.2 {}
+T {W/L 2/0.15 stack, 3/0.18 PMOS: pulses wait for the rz TG to be off (the rzb line high), and the PMOS end a pulse on ckbd before a late q can move it} -225 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 120 2020 0 0 {name=MN15b
-W=1.5
+W=2
 L=0.15
 nf=1
 mult=1
@@ -440,7 +466,7 @@ C {lab_pin.sym} 140 1990 0 1 {name=l134 sig_type=std_logic lab=15_s1}
 C {lab_pin.sym} 140 2050 0 1 {name=l135 sig_type=std_logic lab=15_s2}
 C {lab_pin.sym} 140 2020 0 1 {name=l136 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 540 2020 0 0 {name=MN15c
-W=1.5
+W=2
 L=0.15
 nf=1
 mult=1
@@ -452,7 +478,7 @@ C {lab_pin.sym} 560 1990 0 1 {name=l138 sig_type=std_logic lab=15_s2}
 C {lab_pin.sym} 560 2050 0 1 {name=l139 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 560 2020 0 1 {name=l140 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 960 2020 0 0 {name=MP15a
-W=1
+W=3
 L=0.18
 nf=1
 mult=1
@@ -464,7 +490,7 @@ C {lab_pin.sym} 980 1990 0 1 {name=l142 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 2050 0 1 {name=l143 sig_type=std_logic lab=upn}
 C {lab_pin.sym} 980 2020 0 1 {name=l144 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} -300 2180 0 0 {name=MP15b
-W=1
+W=3
 L=0.18
 nf=1
 mult=1
@@ -476,7 +502,7 @@ C {lab_pin.sym} -280 2150 0 1 {name=l146 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -280 2210 0 1 {name=l147 sig_type=std_logic lab=upn}
 C {lab_pin.sym} -280 2180 0 1 {name=l148 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 120 2180 0 0 {name=MP15c
-W=1
+W=3
 L=0.18
 nf=1
 mult=1
@@ -488,7 +514,7 @@ C {lab_pin.sym} 140 2150 0 1 {name=l150 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 140 2210 0 1 {name=l151 sig_type=std_logic lab=upn}
 C {lab_pin.sym} 140 2180 0 1 {name=l152 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 540 2180 0 0 {name=MN16
-W=2
+W=4
 L=0.15
 nf=1
 mult=1
@@ -499,9 +525,9 @@ C {lab_pin.sym} 520 2180 0 0 {name=l153 sig_type=std_logic lab=upn}
 C {lab_pin.sym} 560 2150 0 1 {name=l154 sig_type=std_logic lab=up}
 C {lab_pin.sym} 560 2210 0 1 {name=l155 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 560 2180 0 1 {name=l156 sig_type=std_logic lab=vss}
-T {W/L 2/0.15 and 4/0.18: drives two 15 um NMOS loads} 615 2210 0 0 0.2 0.2 {}
+T {W/L 4/0.15 and 12/0.18: the up line, two 15 um NMOS and 111 fF of bus} 615 2210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 2180 0 0 {name=MP16
-W=4
+W=12
 L=0.18
 nf=1
 mult=1
@@ -520,11 +546,11 @@ mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} -320 2340 0 0 {name=l161 sig_type=std_logic lab=up}
+C {lab_pin.sym} -320 2340 0 0 {name=l161 sig_type=std_logic lab=upb_pre}
 C {lab_pin.sym} -280 2310 0 1 {name=l162 sig_type=std_logic lab=upb}
 C {lab_pin.sym} -280 2370 0 1 {name=l163 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 2340 0 1 {name=l164 sig_type=std_logic lab=vss}
-T {W/L 6/0.15 and 12/0.18: drives two 51 um PMOS loads} -225 2370 0 0 0.2 0.2 {}
+T {W/L 6/0.15 and 12/0.18: the upb line, two 51 um PMOS and 113 fF of bus} -225 2370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 120 2340 0 0 {name=MP17
 W=12
 L=0.18
@@ -533,12 +559,12 @@ mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 100 2340 0 0 {name=l165 sig_type=std_logic lab=up}
+C {lab_pin.sym} 100 2340 0 0 {name=l165 sig_type=std_logic lab=upb_pre}
 C {lab_pin.sym} 140 2310 0 1 {name=l166 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 140 2370 0 1 {name=l167 sig_type=std_logic lab=upb}
 C {lab_pin.sym} 140 2340 0 1 {name=l168 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 540 2340 0 0 {name=MN18a
-W=1.5
+W=2
 L=0.15
 nf=1
 mult=1
@@ -550,7 +576,7 @@ C {lab_pin.sym} 560 2310 0 1 {name=l170 sig_type=std_logic lab=dnn}
 C {lab_pin.sym} 560 2370 0 1 {name=l171 sig_type=std_logic lab=18_s1}
 C {lab_pin.sym} 560 2340 0 1 {name=l172 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 960 2340 0 0 {name=MN18b
-W=1.5
+W=2
 L=0.15
 nf=1
 mult=1
@@ -562,7 +588,7 @@ C {lab_pin.sym} 980 2310 0 1 {name=l174 sig_type=std_logic lab=18_s1}
 C {lab_pin.sym} 980 2370 0 1 {name=l175 sig_type=std_logic lab=18_s2}
 C {lab_pin.sym} 980 2340 0 1 {name=l176 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -300 2500 0 0 {name=MN18c
-W=1.5
+W=2
 L=0.15
 nf=1
 mult=1
@@ -574,7 +600,7 @@ C {lab_pin.sym} -280 2470 0 1 {name=l178 sig_type=std_logic lab=18_s2}
 C {lab_pin.sym} -280 2530 0 1 {name=l179 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 2500 0 1 {name=l180 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 120 2500 0 0 {name=MP18a
-W=1
+W=3
 L=0.18
 nf=1
 mult=1
@@ -586,7 +612,7 @@ C {lab_pin.sym} 140 2470 0 1 {name=l182 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 140 2530 0 1 {name=l183 sig_type=std_logic lab=dnn}
 C {lab_pin.sym} 140 2500 0 1 {name=l184 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 540 2500 0 0 {name=MP18b
-W=1
+W=3
 L=0.18
 nf=1
 mult=1
@@ -598,7 +624,7 @@ C {lab_pin.sym} 560 2470 0 1 {name=l186 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 560 2530 0 1 {name=l187 sig_type=std_logic lab=dnn}
 C {lab_pin.sym} 560 2500 0 1 {name=l188 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 960 2500 0 0 {name=MP18c
-W=1
+W=3
 L=0.18
 nf=1
 mult=1
@@ -610,7 +636,7 @@ C {lab_pin.sym} 980 2470 0 1 {name=l190 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 2530 0 1 {name=l191 sig_type=std_logic lab=dnn}
 C {lab_pin.sym} 980 2500 0 1 {name=l192 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -300 2660 0 0 {name=MN19
-W=2
+W=4
 L=0.15
 nf=1
 mult=1
@@ -622,7 +648,7 @@ C {lab_pin.sym} -280 2630 0 1 {name=l194 sig_type=std_logic lab=dn}
 C {lab_pin.sym} -280 2690 0 1 {name=l195 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 2660 0 1 {name=l196 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 120 2660 0 0 {name=MP19
-W=4
+W=12
 L=0.18
 nf=1
 mult=1
@@ -641,7 +667,7 @@ mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 520 2660 0 0 {name=l201 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 520 2660 0 0 {name=l201 sig_type=std_logic lab=dnb_pre}
 C {lab_pin.sym} 560 2630 0 1 {name=l202 sig_type=std_logic lab=dnb}
 C {lab_pin.sym} 560 2690 0 1 {name=l203 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 560 2660 0 1 {name=l204 sig_type=std_logic lab=vss}
@@ -653,25 +679,24 @@ mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 940 2660 0 0 {name=l205 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 940 2660 0 0 {name=l205 sig_type=std_logic lab=dnb_pre}
 C {lab_pin.sym} 980 2630 0 1 {name=l206 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 2690 0 1 {name=l207 sig_type=std_logic lab=dnb}
 C {lab_pin.sym} 980 2660 0 1 {name=l208 sig_type=std_logic lab=vdd}
-T {OUTPUT} -340 2890 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 2980 0 0 {name=MN21
-W=1
+C {sky130_fd_pr/nfet_01v8.sym} -300 2820 0 0 {name=MN17b
+W=2
 L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} -320 2980 0 0 {name=l209 sig_type=std_logic lab=qsb}
-C {lab_pin.sym} -280 2950 0 1 {name=l210 sig_type=std_logic lab=dout}
-C {lab_pin.sym} -280 3010 0 1 {name=l211 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -280 2980 0 1 {name=l212 sig_type=std_logic lab=vss}
-T {W/L 1/0.15 and 2x4/0.18 NOR with pd: 50 fF load, low in power-down} -225 3010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 120 2980 0 0 {name=MP21
+C {lab_pin.sym} -320 2820 0 0 {name=l969 sig_type=std_logic lab=upn}
+C {lab_pin.sym} -280 2790 0 1 {name=l970 sig_type=std_logic lab=upb_pre}
+C {lab_pin.sym} -280 2850 0 1 {name=l971 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -280 2820 0 1 {name=l972 sig_type=std_logic lab=vss}
+T {W/L 2/0.15 and 4/0.18: local predriver, so upb switches beside up and not behind it} -225 2850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 120 2820 0 0 {name=MP17b
 W=4
 L=0.18
 nf=1
@@ -679,10 +704,61 @@ mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 100 2980 0 0 {name=l213 sig_type=std_logic lab=qsb}
-C {lab_pin.sym} 140 2950 0 1 {name=l214 sig_type=std_logic lab=dout_nor}
-C {lab_pin.sym} 140 3010 0 1 {name=l215 sig_type=std_logic lab=dout}
-C {lab_pin.sym} 140 2980 0 1 {name=l216 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 100 2820 0 0 {name=l973 sig_type=std_logic lab=upn}
+C {lab_pin.sym} 140 2790 0 1 {name=l974 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 140 2850 0 1 {name=l975 sig_type=std_logic lab=upb_pre}
+C {lab_pin.sym} 140 2820 0 1 {name=l976 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 540 2820 0 0 {name=MN20b
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 520 2820 0 0 {name=l977 sig_type=std_logic lab=dnn}
+C {lab_pin.sym} 560 2790 0 1 {name=l978 sig_type=std_logic lab=dnb_pre}
+C {lab_pin.sym} 560 2850 0 1 {name=l979 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 560 2820 0 1 {name=l980 sig_type=std_logic lab=vss}
+T {W/L 2/0.15 and 4/0.18: the mirror of MN17b} 615 2850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 2820 0 0 {name=MP20b
+W=4
+L=0.18
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 940 2820 0 0 {name=l981 sig_type=std_logic lab=dnn}
+C {lab_pin.sym} 980 2790 0 1 {name=l982 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 2850 0 1 {name=l983 sig_type=std_logic lab=dnb_pre}
+C {lab_pin.sym} 980 2820 0 1 {name=l984 sig_type=std_logic lab=vdd}
+T {OUTPUT} -340 3050 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 3140 0 0 {name=MN21
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} -320 3140 0 0 {name=l209 sig_type=std_logic lab=qsb}
+C {lab_pin.sym} -280 3110 0 1 {name=l210 sig_type=std_logic lab=dout}
+C {lab_pin.sym} -280 3170 0 1 {name=l211 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -280 3140 0 1 {name=l212 sig_type=std_logic lab=vss}
+T {W/L 1/0.15 and 2x4/0.18 NOR with pd: 50 fF load, low in power-down} -225 3170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 120 3140 0 0 {name=MP21
+W=4
+L=0.18
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 100 3140 0 0 {name=l213 sig_type=std_logic lab=qsb}
+C {lab_pin.sym} 140 3110 0 1 {name=l214 sig_type=std_logic lab=dout_nor}
+C {lab_pin.sym} 140 3170 0 1 {name=l215 sig_type=std_logic lab=dout}
+C {lab_pin.sym} 140 3140 0 1 {name=l216 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -300 60 0 0 {name=MN1b
 W=1
 L=0.15
@@ -707,7 +783,7 @@ C {lab_pin.sym} 300 -60 0 0 {name=l905 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 340 -90 0 1 {name=l906 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 -30 0 1 {name=l907 sig_type=std_logic lab=clk_nor}
 C {lab_pin.sym} 340 -60 0 1 {name=l908 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -300 3100 0 0 {name=MN21b
+C {sky130_fd_pr/nfet_01v8.sym} -300 3260 0 0 {name=MN21b
 W=1
 L=0.15
 nf=1
@@ -715,11 +791,11 @@ mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} -320 3100 0 0 {name=l911 sig_type=std_logic lab=pd}
-C {lab_pin.sym} -280 3070 0 1 {name=l912 sig_type=std_logic lab=dout}
-C {lab_pin.sym} -280 3130 0 1 {name=l913 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -280 3100 0 1 {name=l914 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 320 2980 0 0 {name=MP21b
+C {lab_pin.sym} -320 3260 0 0 {name=l911 sig_type=std_logic lab=pd}
+C {lab_pin.sym} -280 3230 0 1 {name=l912 sig_type=std_logic lab=dout}
+C {lab_pin.sym} -280 3290 0 1 {name=l913 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -280 3260 0 1 {name=l914 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 320 3140 0 0 {name=MP21b
 W=4
 L=0.18
 nf=1
@@ -727,12 +803,12 @@ mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 300 2980 0 0 {name=l915 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 340 2950 0 1 {name=l916 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 340 3010 0 1 {name=l917 sig_type=std_logic lab=dout_nor}
-C {lab_pin.sym} 340 2980 0 1 {name=l918 sig_type=std_logic lab=vdd}
-T {COMPARATOR CLOCK} -340 3290 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 3400 0 0 {name=MNP
+C {lab_pin.sym} 300 3140 0 0 {name=l915 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 340 3110 0 1 {name=l916 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 3170 0 1 {name=l917 sig_type=std_logic lab=dout_nor}
+C {lab_pin.sym} 340 3140 0 1 {name=l918 sig_type=std_logic lab=vdd}
+T {COMPARATOR CLOCK} -340 3450 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 3560 0 0 {name=MNP
 W=0.42
 L=0.15
 nf=1
@@ -740,11 +816,11 @@ mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} -320 3400 0 0 {name=l921 sig_type=std_logic lab=pd}
-C {lab_pin.sym} -280 3370 0 1 {name=l922 sig_type=std_logic lab=pd_n}
-C {lab_pin.sym} -280 3430 0 1 {name=l923 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -280 3400 0 1 {name=l924 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 120 3400 0 0 {name=MPP
+C {lab_pin.sym} -320 3560 0 0 {name=l921 sig_type=std_logic lab=pd}
+C {lab_pin.sym} -280 3530 0 1 {name=l922 sig_type=std_logic lab=pd_n}
+C {lab_pin.sym} -280 3590 0 1 {name=l923 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -280 3560 0 1 {name=l924 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 120 3560 0 0 {name=MPP
 W=0.84
 L=0.18
 nf=1
@@ -752,12 +828,12 @@ mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 100 3400 0 0 {name=l925 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 140 3370 0 1 {name=l926 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 140 3430 0 1 {name=l927 sig_type=std_logic lab=pd_n}
-C {lab_pin.sym} 140 3400 0 1 {name=l928 sig_type=std_logic lab=vdd}
-T {W/L 0.42/0.15 and 0.84/0.18: static} -225 3450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 3600 0 0 {name=MNC1
+C {lab_pin.sym} 100 3560 0 0 {name=l925 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 140 3530 0 1 {name=l926 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 140 3590 0 1 {name=l927 sig_type=std_logic lab=pd_n}
+C {lab_pin.sym} 140 3560 0 1 {name=l928 sig_type=std_logic lab=vdd}
+T {W/L 0.42/0.15 and 0.84/0.18: static} -225 3610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 3760 0 0 {name=MNC1
 W=2
 L=0.15
 nf=1
@@ -765,11 +841,11 @@ mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} -320 3600 0 0 {name=l931 sig_type=std_logic lab=clk}
-C {lab_pin.sym} -280 3570 0 1 {name=l932 sig_type=std_logic lab=clkc_n}
-C {lab_pin.sym} -280 3630 0 1 {name=l933 sig_type=std_logic lab=nand_mid}
-C {lab_pin.sym} -280 3600 0 1 {name=l934 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -300 3700 0 0 {name=MNC2
+C {lab_pin.sym} -320 3760 0 0 {name=l931 sig_type=std_logic lab=clk}
+C {lab_pin.sym} -280 3730 0 1 {name=l932 sig_type=std_logic lab=clkc_n}
+C {lab_pin.sym} -280 3790 0 1 {name=l933 sig_type=std_logic lab=nand_mid}
+C {lab_pin.sym} -280 3760 0 1 {name=l934 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -300 3860 0 0 {name=MNC2
 W=2
 L=0.15
 nf=1
@@ -777,11 +853,11 @@ mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} -320 3700 0 0 {name=l935 sig_type=std_logic lab=pd_n}
-C {lab_pin.sym} -280 3670 0 1 {name=l936 sig_type=std_logic lab=nand_mid}
-C {lab_pin.sym} -280 3730 0 1 {name=l937 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -280 3700 0 1 {name=l938 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 120 3600 0 0 {name=MPC1
+C {lab_pin.sym} -320 3860 0 0 {name=l935 sig_type=std_logic lab=pd_n}
+C {lab_pin.sym} -280 3830 0 1 {name=l936 sig_type=std_logic lab=nand_mid}
+C {lab_pin.sym} -280 3890 0 1 {name=l937 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -280 3860 0 1 {name=l938 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 120 3760 0 0 {name=MPC1
 W=2
 L=0.18
 nf=1
@@ -789,11 +865,11 @@ mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 100 3600 0 0 {name=l941 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 140 3570 0 1 {name=l942 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 140 3630 0 1 {name=l943 sig_type=std_logic lab=clkc_n}
-C {lab_pin.sym} 140 3600 0 1 {name=l944 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 320 3600 0 0 {name=MPC2
+C {lab_pin.sym} 100 3760 0 0 {name=l941 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 140 3730 0 1 {name=l942 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 140 3790 0 1 {name=l943 sig_type=std_logic lab=clkc_n}
+C {lab_pin.sym} 140 3760 0 1 {name=l944 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 320 3760 0 0 {name=MPC2
 W=2
 L=0.18
 nf=1
@@ -801,12 +877,12 @@ mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 300 3600 0 0 {name=l945 sig_type=std_logic lab=pd_n}
-C {lab_pin.sym} 340 3570 0 1 {name=l946 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 340 3630 0 1 {name=l947 sig_type=std_logic lab=clkc_n}
-C {lab_pin.sym} 340 3600 0 1 {name=l948 sig_type=std_logic lab=vdd}
-T {W/L 2/0.15 and 2/0.18 NAND with pd_n: clk gated at the head, so the comparator stays in reset while pd is high} -225 3750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 3900 0 0 {name=MNC3
+C {lab_pin.sym} 300 3760 0 0 {name=l945 sig_type=std_logic lab=pd_n}
+C {lab_pin.sym} 340 3730 0 1 {name=l946 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 3790 0 1 {name=l947 sig_type=std_logic lab=clkc_n}
+C {lab_pin.sym} 340 3760 0 1 {name=l948 sig_type=std_logic lab=vdd}
+T {W/L 2/0.15 and 2/0.18 NAND with pd_n: clk gated at the head, so the comparator stays in reset while pd is high} -225 3910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 4060 0 0 {name=MNC3
 W=1
 L=0.15
 nf=1
@@ -814,11 +890,11 @@ mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} -320 3900 0 0 {name=l951 sig_type=std_logic lab=clkc_n}
-C {lab_pin.sym} -280 3870 0 1 {name=l952 sig_type=std_logic lab=clkc}
-C {lab_pin.sym} -280 3930 0 1 {name=l953 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -280 3900 0 1 {name=l954 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 120 3900 0 0 {name=MPC3
+C {lab_pin.sym} -320 4060 0 0 {name=l951 sig_type=std_logic lab=clkc_n}
+C {lab_pin.sym} -280 4030 0 1 {name=l952 sig_type=std_logic lab=clkc}
+C {lab_pin.sym} -280 4090 0 1 {name=l953 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -280 4060 0 1 {name=l954 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 120 4060 0 0 {name=MPC3
 W=2
 L=0.18
 nf=1
@@ -826,9 +902,9 @@ mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 100 3900 0 0 {name=l955 sig_type=std_logic lab=clkc_n}
-C {lab_pin.sym} 140 3870 0 1 {name=l956 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 140 3930 0 1 {name=l957 sig_type=std_logic lab=clkc}
-C {lab_pin.sym} 140 3900 0 1 {name=l958 sig_type=std_logic lab=vdd}
-T {W/L 1/0.15 and 2/0.18: the StrongARM's tail and four precharge gates} -225 3950 0 0 0.2 0.2 {}
+C {lab_pin.sym} 100 4060 0 0 {name=l955 sig_type=std_logic lab=clkc_n}
+C {lab_pin.sym} 140 4030 0 1 {name=l956 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 140 4090 0 1 {name=l957 sig_type=std_logic lab=clkc}
+C {lab_pin.sym} 140 4060 0 1 {name=l958 sig_type=std_logic lab=vdd}
+T {W/L 1/0.15 and 2/0.18: the StrongARM's tail and four precharge gates} -225 4110 0 0 0.2 0.2 {}
 T {Every PMOS is 0.18 um long: at ff, 85 C and 1.98 V a 0.15 um pfet_01v8 leaks 57 nA/um, 40 times the 0.18 um device, and the power-down current is leakage alone} -340 -250 0 0 0.25 0.25 {}
