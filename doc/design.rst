@@ -237,14 +237,15 @@ own asymmetry shows (psrr). ``make psrr-curve`` draws the curve at tt for the da
 Layout
 ------
 
-Every leaf but comp and rzlogic is drawn, each by a short Magic Tcl script under layout/ (``make layout``
-writes build/layout/CELL.gds). The scripts place the PDK's own device generators and join them with
+Every leaf is drawn, each by a short Magic Tcl script under layout/ (``make layout`` writes
+build/layout/CELL.gds), and layout/lahmon.tcl places them as one macro (The macro). The scripts place the PDK's own device generators and join them with
 straight metal. Every size and finger count is a named value at the top of its script, and every
 position is computed from those values, so a resize is an edit and a rerun. The units, rectangles,
 vias and device placement that every script needs sit in layout/draw.tcl; placement and wiring stay in
 each script. Every row of signoff/lahmon.toml that uses a drawn cell simulates its extracted netlist.
 Each drawn group also has a configuration of kind analog that holds its cells to DRC, LVS and one row
-on the group alone: integ1 (ota1_gain), integ2 (ota2_pm), dac (dac_cell_switch) and bias (vcm_error).
+on the group alone: integ1 (ota1_gain), integ2 (ota2_pm), dac (dac_cell_switch), bias (vcm_error) and
+quantizer (comp_cell_decide, rz_cell_gap).
 
 .. list-table::
    :header-rows: 1
@@ -281,6 +282,18 @@ on the group alone: integ1 (ota1_gain), integ2 (ota2_pm), dac (dac_cell_switch) 
      - PMOS mirror as dummy, MP1 MP0 MP2 MP2 MP0 MP1, dummy in drain-sharing pairs, so the three share
        one centroid; NMOS mirror dummy, MN0 MN1 MN1 MN0, dummy. The 16 divider units in one row with a
        dummy at each end and vcm from the centre joint.
+   * - comp
+     - 3,862
+     - Input pair ABBA, two fingers a half, each finger on its own diffusion, with a dummy finger at
+       each end tied wholly to vss. Each cross-coupled pair split into two halves of 1.5 µm, ABBA with
+       dummies. The latch, its reset devices, the first inverters and the dl, dr, ol and or wires are
+       mirrored about the cell's axis, with track orders that read the same from either end. The SR
+       latch and its inverters sit beside the latch.
+   * - rzlogic
+     - RZLOGIC_AREA
+     - One NMOS row on vss and one PMOS row on vdd, a column per NMOS and PMOS pair in signal-flow
+       order. The dn path is the up path mirrored about one axis, so that up and dn see the same wires.
+       The gate lines leave through the lower edge next to their drivers.
 
 Magic extracts every finger as its own transistor, so ota1 alone came out as 227 transistors, 36 of
 them dummies with all four terminals on one net. ``make merged`` takes Magic's extraction of each drawn
@@ -335,6 +348,125 @@ its ports and the four nets that the testbenches probe (tail, cm_gate, cm_sense,
    :width: 30 %
 
 The pictures are drawn from the built GDS by layout/picture.py (``make pictures``).
+
+The macro
+---------
+
+layout/lahmon.tcl reads the eight leaves' GDS and places them in one row, from the input pins at the
+left edge to the quantizer at the right: int1_rc, ota1, bias, ota2, int2_rc, then a column with comp
+low and rzlogic at the top. int1_rc and int2_rc are turned upside down, so that their capacitor pins
+face the OTAs' pins, ota1 is mirrored so that its signal pins face int1_rc, and each dac_sw sits above
+its int_rc (the one at int1_rc is wired crossed, as spice/lahmon.spice has it). Every position comes
+from named values at the top of the script, and every leaf pin is found from the leaf's own label,
+so a redrawn leaf moves its wire with it. Signals run on fixed tracks at 2 µm pitch, horizontal on
+metal3 and vertical on metal4. int1p and int1n cross ota1, bias and ota2 300 µm above the row. The six
+gate lines and pd run as a metal3 bus at 3 µm pitch along the top, with rzlogic under it. Above the
+bus, metal5 straps carry vrefp, vrefn, vdd and vss; vdd and vss also have metal5 straps along the
+bottom, and metal4 straps down both sides join them. A substrate tap ring surrounds the analog part
+and a second one comp and rzlogic. Magic writes the GDS and the LEF (``lef write -hide -pinonly``, pin
+directions and supply use) in the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Lower-left corner (µm)
+     - Orientation
+   * - int1_rc
+     - 38.40, 16.00
+     - upside down
+   * - dac_sw (DAC1)
+     - 42.40, 297.18
+     - as drawn
+   * - ota1
+     - 248.91, 16.00
+     - mirrored
+   * - bias
+     - 459.64, 16.00
+     - as drawn
+   * - ota2
+     - 543.13, 16.00
+     - as drawn
+   * - int2_rc
+     - 695.37, 96.00
+     - upside down
+   * - dac_sw (DAC2)
+     - 699.37, 221.08
+     - as drawn
+   * - comp
+     - 808.88, 56.00
+     - as drawn
+   * - rzlogic
+     - 808.88, 361.23
+     - as drawn
+
+The macro measures MACRO_SIZE, and the leaves fill about half of it. ota1 sets the row's height
+(370 µm). Folding ota2 or bias would gain nothing, because both already fill most of that height
+(93 % and 76 %) and halving a strip doubles its width; folding ota1 would lower the row to about 316 µm
+but widen it by about 181 µm. The free area lies between comp and rzlogic (about 19,000 µm²), around
+int2_rc and its dac_sw (18,000 µm²) and above bias (6,000 µm²).
+
+The configuration signoff/macro.toml (kind analog) lists the cell lahmon alone. Its LVS reference,
+build/netlist/lahmon_macro.spice, joins the leaves' netlists with spice/integ1.spice,
+spice/integ2.spice and spice/lahmon.spice, which hold connectivity alone (review case X4). Its bench
+macro_dc (benches/macro_dc.sp) runs the extracted macro, with its parallel fingers merged, from the
+supply ramp at 0.3 FS through mod_dc's 288 clocks, and holds the ones-density error of the 256 clocks
+after 32 to 2 %FS (the locked row macro_density). The planted fault dac2_crossed_like_dac1 draws DAC2
+crossed as DAC1 is, as if its row had been copied with DAC1's nets; LVS finds int2_rc's summing nodes
+wired otherwise.
+
+Wiring between the cells
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic's extraction of the macro gives each net between cells the capacitance below beyond the leaves'
+own, from the macro's extraction less each leaf extracted alone with the same settings. Where it
+differed from spice/wires.spice by more than 30 %, wires.spice now carries the drawn figure, and it
+carries it for every net that it lists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Drawn (fF)
+     - Estimate before (fF)
+   * - int1p, int1n
+     - 91.4, 85.9
+     - 30
+   * - int2p, int2n (with the wire on to the comparator)
+     - 22.8, 22.4
+     - 80
+   * - up, upb, dn, dnb, rz, rzb
+     - 111 to 119
+     - 25
+   * - vcm
+     - 20.6
+     - 30
+   * - int1 summing nodes (sump, sumn)
+     - 29.9, 14.9
+     - 10
+   * - int2 summing nodes
+     - 19.5, 24.9
+     - 20
+   * - dac1p, dac1n
+     - 18.0, 8.0
+     - 10
+   * - dac2p, dac2n
+     - 10.3, 17.6
+     - 15
+   * - pd, pdb
+     - 102, 44
+     - 40
+   * - clk, clkc, q
+     - 8.8, 48.8, 38.3
+     - 20, 20, 5
+
+The gate lines carry four and a half times their estimate, because the bus runs about 850 µm from the
+dac_sw beside int1_rc to rzlogic, and the first drawn rzlogic could not drive it within the pulse-edge
+row (design notes, Quantizer, macro and run time). Each DAC's two nets and each integrator's two summing
+nodes differ by 10 fF to 15 fF, because one of each pair crosses its cell and the other does not.
+Balancing them would need each dac_sw centred on its int_rc's edge, about 26 µm more width. The
+differential loop sees the mean and the common-mode loop the difference, and both are inside the rows
+at every corner.
 
 Loop model
 ----------

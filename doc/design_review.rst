@@ -281,5 +281,66 @@ commit 6241e31) unless it names another run.
      - Found and put in the model: none beyond the DAC delays. Found on the way: the drawn int2_rc had
        tripled DAC2's delay, now cut by fewer, longer units (design notes, Layout).
      - ``make long-spectrum`` at ss_hot, ss_cold and tt against the model
-     - open: one ss_hot record, started on commit 8655c0c, was stopped unfinished after about 2.5 hours
-       to free the machine for the CI timing (signoff/pending, long_record)
+     - replaced by Z1: one 8,192-clock record cannot resolve the model to 1.5 dB, and the review's
+       records of commit 9587237 each lie inside the model's 16-phase range (design document, Long
+       record on transistors)
+   * - Z1
+     - One 8,192-clock record cannot hold the model to 1.5 dB: over 16 phases of the sine the model's
+       noiseless SNDR on one record spreads by 1.5 dB to 1.7 dB rms at every corner.
+     - degrades margin
+     - The loop filter's sampled response to one DAC pulse, with rzlogic's q forced after a closed-loop
+       start, transistors against the loop model with the corner's block figures, over 8 clocks.
+     - pulse_response at every corner (agree bench); leaving the DAC delays out of the model moves
+       int2's first sample by 4.4 mV at tt against the 2 mV row
+     - STATE_Z1
+   * - Z2
+     - int2_rc's comments and the design document gave Rin2 and Rdac2 as 451 kΩ and 798.6 kΩ, the
+       values of sky130.lib.spice; the sign-off's models give 406 kΩ and 714 kΩ at tt.
+     - documentation
+     - The schematic and the design document give both. k2/k1 follows Rin2/Rdac2 and does not move;
+       c1, a2, int2's gain and swing do, and the Rdac2 choice and R4's swings were taken on the
+       sign-off's values.
+     - the model bench's passives at every corner
+     - done
+   * - Z3
+     - CI took 216 of its 220 core-minutes before the macro's extracted runs.
+     - blocks the CI budget
+     - Every drawn cell with parallel fingers is simulated from Magic's extraction with its fingers
+       merged into one kit instance (lahmon/fingers.py); a whole-modulator run takes about half the
+       time. The table of core-minutes per configuration and bench is in the design document.
+     - the core-minutes of the CI run that the README names
+     - STATE_Z3
+   * - Z4
+     - signoff/pending called the decimator and the temperature front end later work of the
+       specification.
+     - documentation
+     - The list says that the specification names them as later work with no row and that the plan
+       for them is the architecture's.
+     - signoff/pending
+     - done
+   * - Q1
+     - comp and rzlogic were schematics with estimated wire loads, so every whole-modulator row read
+       "on the schematic".
+     - blocks rows
+     - Both drawn by their own scripts (common-centroid pairs, mirrored latch wiring; one NMOS and one
+       PMOS row with the dn path mirrored), each with a row on the drawn cell in signoff/quantizer.toml.
+     - comp_cell_decide and rz_cell_gap at every corner; every row of signoff/lahmon.toml on the drawn
+       cells
+     - STATE_Q1
+   * - Q2
+     - The gate-line bus across the macro carries 111 fF to 119 fF a line against the 25 fF estimated,
+       and the first drawn rzlogic then put its worst pulse edge at 3.9 ns at ss_cold.
+     - blocks a row
+     - wires.spice carries the macro's extracted wiring on every net, the rzlogic and comparator
+       testbenches place the bus on the gate lines, and rzlogic's line drivers were redesigned for it.
+     - pulse_edges, rz_gap_positive and rz_gap_short at every corner with the bus
+     - STATE_Q2
+   * - M1
+     - No drawn macro, so no LVS of the whole and no extracted whole modulator at the corners.
+     - blocks a row
+     - layout/lahmon.tcl places the eight leaves in the architecture's floorplan with tap rings,
+       supply and reference straps and edge pins, and writes GDS and LEF; signoff/macro.toml holds it
+       to DRC, LVS, pex and the LEF check and runs macro_dc at every corner.
+     - macro_density at every corner; the planted fault dac2_crossed_like_dac1 (lvs)
+     - STATE_M1
+
