@@ -171,3 +171,9 @@ pictures: doc/lahmon_layout.png
 
 doc/lahmon_layout.png: build/layout/lahmon.gds
 	$(PYTHON_EXE) layout/picture.py $< $@
+
+# The macro's pin map for the datasheet, from the LEF that Magic writes.
+pictures: doc/macro_pins.rst
+
+doc/macro_pins.rst: build/layout/lahmon.lef lahmon/pinmap.py
+	$(PYTHON) -m lahmon.pinmap $< $@

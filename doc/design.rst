@@ -290,7 +290,7 @@ quantizer (comp_cell_decide, rz_cell_gap).
        mirrored about the cell's axis, with track orders that read the same from either end. The SR
        latch and its inverters sit beside the latch.
    * - rzlogic
-     - RZLOGIC_AREA
+     - 2,288
      - One NMOS row on vss and one PMOS row on vdd, a column per NMOS and PMOS pair in signal-flow
        order. The dn path is the up path mirrored about one axis, so that up and dn see the same wires.
        The gate lines leave through the lower edge next to their drivers.
@@ -400,7 +400,7 @@ directions and supply use) in the same run.
      - 808.88, 361.23
      - as drawn
 
-The macro measures MACRO_SIZE, and the leaves fill about half of it. ota1 sets the row's height
+The macro measures 934.6 µm × 434.9 µm (LEF SIZE 934.575 BY 434.890), and the leaves fill about half of it. ota1 sets the row's height
 (370 µm). Folding ota2 or bias would gain nothing, because both already fill most of that height
 (93 % and 76 %) and halving a strip doubles its width; folding ota1 would lower the row to about 316 µm
 but widen it by about 181 µm. The free area lies between comp and rzlogic (about 19,000 µm²), around
