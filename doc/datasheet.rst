@@ -46,6 +46,22 @@ Pins
 The trim logic (rtl/trim_search.sv) is delivered as RTL for the host's digital block. Its ports are
 clk, rst_n, start, dout, trim[4:0], busy and done, as the design document gives.
 
+Macro
+-----
+
+Lahmon is delivered as one drawn macro, build/layout/lahmon.gds with its abstract
+build/layout/lahmon.lef, both written by Magic from layout/lahmon.tcl. The macro is 934.6 µm wide and
+434.9 µm high (0.406 mm²). vdd, vss, vrefp and vrefn are metal5 straps that reach the left edge; the
+analog inputs enter on metal2 at the left edge beside integrator 1, and the digital pins and ibias
+are metal4 on the top and bottom edges. A substrate tap ring surrounds the analog part and a second
+one the comparator and rzlogic. The pin map below is generated from the LEF by
+``make pictures``:
+
+.. include:: macro_pins.rst
+
+.. image:: lahmon_layout.png
+   :width: 90 %
+
 Operating conditions
 --------------------
 
@@ -166,7 +182,7 @@ at 27 °C and 1.8 V (drawn by lahmon/datasheet.py from the sign-off run that the
 .. image:: offset_trim.png
    :width: 48 %
 
-The drawn leaves, ota1, int1_rc, ota2, int2_rc, dac_sw and bias (``make pictures``):
+The drawn leaves, ota1, int1_rc, ota2, int2_rc, dac_sw, bias, comp and rzlogic (``make pictures``):
 
 .. image:: ota1_layout.png
    :width: 45 %
@@ -184,4 +200,10 @@ The drawn leaves, ota1, int1_rc, ota2, int2_rc, dac_sw and bias (``make pictures
    :width: 30 %
 
 .. image:: bias_layout.png
+   :width: 30 %
+
+.. image:: comp_layout.png
+   :width: 30 %
+
+.. image:: rzlogic_layout.png
    :width: 30 %

@@ -468,6 +468,12 @@ Balancing them would need each dac_sw centred on its int_rc's edge, about 26 µm
 differential loop sees the mean and the common-mode loop the difference, and both are inside the rows
 at every corner.
 
+The table was taken before rzlogic's output stages were redrawn for the bus. The same sums on the
+extraction of commit 3a1aa9f (every capacitor on the net in the macro's flat extraction less those in
+rzlogic, both dac_sw and the other leaves extracted alone) read 111 fF to 117 fF on the gate lines,
+45 fF on clkc, 38 fF on q, 93 fF on pd, 33 fF on pdb and 16 fF on vcm, each within 30 % of
+wires.spice, which therefore stands.
+
 Loop model
 ----------
 

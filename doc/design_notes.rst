@@ -402,7 +402,9 @@ Quantizer, macro and run time
   90 fF between up and upb; a 3 µm pitch with rzlogic under the bus brought it down. With that load in
   the rzlogic testbench the drawn cell's worst pulse edge read 3.91 ns at ss_cold and the largest
   break-before-make gap 1.08 ns (rows of 2 ns and 1 ns), so rzlogic's output stages were resized for
-  the bus. wires.spice now carries the macro's extracted wiring on every net that it lists, and the
+  the bus: wider line drivers, and rzb taken from a local predriver beside rz. The drawn cell then read
+  a worst edge of 1.58 ns and a largest gap of 0.56 ns at ss_cold with the bus (``signoff sim`` of the
+  rzlogic bench on the drawn cell of commit 3a1aa9f). wires.spice now carries the macro's extracted wiring on every net that it lists, and the
   rzlogic and comparator testbenches place the bus on the gate lines.
 - **Clock coupling in the macro.** clk and pd side by side coupled 21.6 fF, and clkc beside q 19.7 fF.
   The channel was reordered, which brought clk to pd to about 7 fF, and a vss track now runs between
