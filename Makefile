@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 CONFIG  := signoff/lahmon.toml
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist layout merged pictures sim crossings long-spectrum gm-sweep model-curves psrr-curve k2-sweep trim-bench trim-flow test signoff clean
+.PHONY: all netlist layout merged pictures sim crossings long-spectrum gm-sweep model-curves psrr-curve k2-sweep trim-bench trim-flow test signoff clean runtime
 
 all: netlist
 
@@ -177,3 +177,7 @@ pictures: doc/macro_pins.rst
 
 doc/macro_pins.rst: build/layout/lahmon.lef lahmon/pinmap.py
 	$(PYTHON) -m lahmon.pinmap $< $@
+
+# Where the last sign-off run's time went, into doc/runtime.rst (run after make test).
+runtime:
+	$(PYTHON) -m lahmon.runtime build/signoff --rst doc/runtime.rst
