@@ -1,6 +1,7 @@
 """Power-down, wake-up and the loop model against the transistors: one whole-modulator run and one pulse response."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -10,7 +11,9 @@ from lahmon import blocks, density, loop, powerdown, pulse, wrdata
 from lahmon.density import MeasureError
 
 AGREE_COLUMNS = ("time", "clk", "dout", "int1p", "int1n", "int2p", "int2n")
-DECK = Path(__file__).resolve().parents[1] / "benches" / "mod_pd.sp"
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "mod_pd.sp"
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 
 
 # TRANSISTORS
@@ -24,9 +27,32 @@ def start_state(run):
     return float(x1), float(x2), bits
 
 
-def modulator_deck(header, netlist, vin_fs, deck=DECK):
+def inline_includes(text, root=ROOT, seen=()):
+    """The deck with each relative .include replaced by the text of that file under root, nested
+    ones too, as signoff writes its own decks: ngspice looks for a relative include beside the file
+    that names it, not in the project."""
+    lines = []
+    for line in text.splitlines():
+        match = INCLUDE.match(line)
+        if not match or Path(match.group(1).strip("'\"")).is_absolute():
+            lines.append(line)
+            continue
+        path = Path(root) / match.group(1).strip("'\"")
+        if path in seen:
+            raise MeasureError(f"{path}: included from itself")
+        try:
+            included = path.read_text()
+        except OSError as error:
+            raise MeasureError(f"{path}: {error.strerror or error}") from None
+        lines += [f"* {line}", inline_includes(included, root, seen + (path,)).rstrip("\n"),
+                  f"* end of {match.group(1)}"]
+    return "\n".join(lines) + "\n"
+
+
+def modulator_deck(header, netlist, vin_fs, deck=DECK, root=ROOT):
     """The whole-modulator deck with the corner's models and cells, for a run outside signoff's own."""
     title, _, body = deck.read_text().partition("\n")
+    body = inline_includes(body, root)
     return f"{title}\n.include {header}\n.include {netlist}\n.param vin_fs={vin_fs!r}\n{body}"
 
 
@@ -66,7 +92,7 @@ def bench():
     params = Path(folder) / density.PARAMS
     if params.exists():
         params.unlink()
-    blocks.run_deck(folder, "modulator", deck, [density.TRACE], timings, search=os.getcwd())
+    blocks.run_deck(folder, "modulator", deck, [density.TRACE], timings)
     run = powerdown.load(folder)
     result = powerdown.pd_figures(run)
     result.update(compare(run, figures))
@@ -74,7 +100,7 @@ def bench():
     # PULSE RESPONSE
     params.unlink()
     deck = modulator_deck(setting["header"], setting["netlist"], vin_fs, deck=pulse.DECK)
-    blocks.run_deck(folder, "pulse", deck, list(pulse.TRACES), timings, search=os.getcwd())
+    blocks.run_deck(folder, "pulse", deck, list(pulse.TRACES), timings)
     result.update(pulse.measure(folder, figures))
     for name in ("rin1_ohm", "rdac1_ohm", "rin2_ohm", "rdac2_ohm"):
         result[name.replace("_ohm", "_kohm")] = figures[name] / 1e3

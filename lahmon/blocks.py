@@ -85,19 +85,14 @@ def environment():
         raise BlockError(f"corner setting: {error}") from None
 
 
-def run_deck(folder, name, deck, outputs, timings, search=None):
-    """Write name.sp, run it and return {output: table}; every output file must be written anew.
-
-    search, if given, is a folder in which the deck's relative .include paths are found.
-    """
+def run_deck(folder, name, deck, outputs, timings):
+    """Write name.sp, run it and return {output: table}; every output file must be written anew."""
     for output in outputs:
         path = os.path.join(folder, output)
         if os.path.exists(path):
             os.remove(path)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
-        if search:
-            handle.write(f"set sourcepath = ( {search} )\n")
     with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
         handle.write(deck)
 

@@ -101,13 +101,35 @@ def test_missing_trace_fails(tmp_path):
 
 
 def test_modulator_deck(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "benches/host.sp").write_text("* host\n.include spice/top.spice\nvclk clk 0 1\n")
+    (tmp_path / "spice/top.spice").write_text(".subckt top a\n.ends top\n")
     deck = tmp_path / "deck.sp"
-    deck.write_text("* title\n.include benches/host.sp\n.end\n")
-    text = agree.modulator_deck("/models/header.spice", "/cells/netlist.spice", 0.3, deck)
+    deck.write_text("* title\n.include benches/host.sp\n.include /abs/lib.spice\n.end\n")
+    text = agree.modulator_deck("/models/header.spice", "/cells/netlist.spice", 0.3, deck, root=tmp_path)
     lines = text.splitlines()
     assert lines[:4] == ["* title", ".include /models/header.spice", ".include /cells/netlist.spice",
                          ".param vin_fs=0.3"]
-    assert lines[4] == ".include benches/host.sp"
+    # relative includes inlined, nested ones too; absolute ones left for ngspice
+    assert not [line for line in lines if line.startswith(".include benches") or line.startswith(".include spice")]
+    assert lines.index(".subckt top a") < lines.index("vclk clk 0 1") < lines.index(".include /abs/lib.spice")
+    assert lines[-1] == ".end"
+
+
+def test_modulator_deck_missing_include_fails(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.include benches/none.sp\n.end\n")
+    with pytest.raises(MeasureError, match="none.sp"):
+        agree.modulator_deck("/h", "/n", 0.3, deck, root=tmp_path)
+
+
+def test_modulator_deck_self_include_fails(tmp_path):
+    (tmp_path / "a.sp").write_text(".include a.sp\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.include a.sp\n")
+    with pytest.raises(MeasureError, match="itself"):
+        agree.modulator_deck("/h", "/n", 0.3, deck, root=tmp_path)
 
 
 def test_bench_needs_the_input(monkeypatch, tmp_path):
