@@ -434,3 +434,14 @@ Quantizer, macro and run time
   from there, so both integrators start it near zero.
 - **Scaled numbers in the macro's extraction.** Magic writes large perimeters with a scale suffix
   (ps=1.04886k), which the first finger merger refused. lahmon/fingers.py reads SPICE suffixes.
+- **Agree bench without its includes.** The first clean-clone CI run of this work (commit b3b3a04)
+  gave no value for any agree row: the bench writes its own decks into the run folder, and ngspice
+  found none of their relative includes (benches/host.sp and, inside it, spice/). The run folder's
+  .spiceinit set ``sourcepath`` to the project, and the same .spiceinit and deck run by hand with
+  ngspice-45 in batch mode still did not find the include. The bench now inlines every relative
+  include from the project, nested ones too, as signoff writes its own decks.
+- **Layout faults stopped by the macro's LVS.** The same run built the dac_sw and int2_rc layout
+  faults with ``make layout merged``, which since the macro extracts it through its own LVS; a faulted
+  leaf fails that, so the fault's build failed, which is no catch. Both faults now build the layouts
+  alone, which is all the rows they name read.
+
