@@ -41,11 +41,16 @@ rinn inn_host vinn 100
 .csparam nflip={nflip}
 .csparam clocks={clocks}
 .csparam tstop={tfirst+tedge/2+(clocks+0.25)*tclk}
-vsel sel 0 pwl(0 0 {tq+nopen*tclk} 0 {tq+nopen*tclk+0.1n} 1)
-valt alt 0 pulse(0 1 {tq} 0.1n 0.1n {tclk-0.1n} {2*tclk})
-vfl fl 0 pulse(0 1 {tq+nflip*tclk} 0.1n 0.1n {tclk-0.1n} {clocks*tclk})
+vsel sel_s 0 pwl(0 0 {tq+nopen*tclk} 0 {tq+nopen*tclk+0.1n} 1)
+valt alt_s 0 pulse(0 1 {tq} 0.1n 0.1n {tclk-0.1n} {2*tclk})
+vfl fl_s 0 pulse(0 1 {tq+nflip*tclk} 0.1n 0.1n {tclk-0.1n} {clocks*tclk})
 bq qs 0 v = v(sel) * {vdd} * (v(alt) + {flip}*v(fl) - 2*{flip}*v(alt)*v(fl)) + (1 - v(sel)) * v(qcomp)
 rqs qs qset 1
+* The select and pattern nodes reach bq through 1 ohm: with bq reading a node that a source alone
+* drives, ngspice-45 crawled through the first microsecond for minutes (design notes).
+rsel sel_s sel 1
+ralt alt_s alt 1
+rfl fl_s fl 1
 
 .control
 set num_threads=1

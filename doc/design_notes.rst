@@ -444,4 +444,11 @@ Quantizer, macro and run time
   faults with ``make layout merged``, which since the macro extracts it through its own LVS; a faulted
   leaf fails that, so the fault's build failed, which is no catch. Both faults now build the layouts
   alone, which is all the rows they name read.
+- **Pulse deck crawling.** With the includes found, the agree bench's pulse deck ran for more than
+  20 minutes at tt without reaching its end, where the whole 330-clock power-down run took 3.4
+  minutes. Cut to its first 1.2 µs, the deck still had not finished after 100 s; with the
+  behavioural source that selects q reading the comparator alone it took 1 s, and adding ``0*v(alt)``
+  to that expression stalled it again, while ``0*time`` or ``0*v(vdd)`` did not. So ngspice-45 crawls
+  when a behavioural source reads a node that an independent pulse or PWL source alone drives. A 1 Ω
+  resistor between each such source and its node makes the deck's two runs take 46 s together.
 

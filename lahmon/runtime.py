@@ -4,10 +4,11 @@
 
 A check's time is the wall time that `signoff run` writes for it in the configuration's
 report.json; the checks of one configuration run one after another, and several of their tools use
-more than one core, so these are not core times. A simulator run uses one thread, so its wall time,
-from its deck's time to its log's last write (run.sp and run.log in its run folder), is close to the
-core time it took, a little more where the machine was fully loaded. A run folder without a log, a
-log older than its deck, or a report without a check's seconds is an error, never a zero.
+more than one core, so these are not core times. A bench run uses one thread, so its wall time is
+close to the core time it took, a little more where the machine was fully loaded: for a deck, from
+its run.sp to its run.log's last write; for a command bench, which runs its own decks one after
+another, from its command.log.cmd to its command.log's last write. A run folder without a log, a
+log older than its start, or a report without a check's seconds is an error, never a zero.
 """
 
 import argparse
@@ -42,23 +43,32 @@ def read_report(path):
     return name, seconds
 
 
+STARTS = (("run.sp", "run.log"), ("command.log.cmd", "command.log"))
+
+
 def run_seconds(folder):
-    """Seconds from a run folder's deck to its log's last write."""
-    deck, log = Path(folder) / "run.sp", Path(folder) / "run.log"
-    if not deck.is_file() or not log.is_file():
-        raise TimingError(f"{folder}: no run.sp or run.log")
-    seconds = log.stat().st_mtime - deck.stat().st_mtime
+    """Seconds from a run folder's start (its deck or command line) to its log's last write."""
+    for start_name, log_name in STARTS:
+        start, log = Path(folder) / start_name, Path(folder) / log_name
+        if start.is_file():
+            break
+    else:
+        raise TimingError(f"{folder}: no run.sp or command.log.cmd")
+    if not log.is_file():
+        raise TimingError(f"{folder}: no {log_name}")
+    seconds = log.stat().st_mtime - start.stat().st_mtime
     if seconds < 0:
-        raise TimingError(f"{folder}: run.log is older than run.sp")
+        raise TimingError(f"{folder}: {log_name} is older than {start_name}")
     return seconds
 
 
 def bench_runs(spec):
     """{bench: [seconds of each run]} for the run folders under one configuration's spec folder."""
+    folders = {path.parent for name, _ in STARTS for path in Path(spec).glob(f"*/**/{name}")}
     benches = {}
-    for deck in sorted(Path(spec).glob("*/**/run.sp")):
-        bench = deck.relative_to(spec).parts[0]
-        benches.setdefault(bench, []).append(run_seconds(deck.parent))
+    for folder in sorted(folders):
+        bench = folder.relative_to(spec).parts[0]
+        benches.setdefault(bench, []).append(run_seconds(folder))
     return benches
 
 
@@ -87,7 +97,7 @@ def rst(found, source):
         for check, seconds in checks.items():
             if seconds >= 0.05:
                 lines += [f"   * - {name}", f"     - {check}", f"     - {seconds / 60:.1f}"]
-    lines += ["", ".. list-table:: Simulator runs of the spec check, one thread each",
+    lines += ["", ".. list-table:: Bench runs of the spec check, one thread each",
               "   :header-rows: 1", "",
               "   * - Configuration", "     - Bench", "     - Runs", "     - Core (min)",
               "     - Longest run (min)"]
