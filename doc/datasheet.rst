@@ -119,9 +119,9 @@ with every other block row met at both.
 Power-down and overload
 -----------------------
 
-With pd high, every bias current is off and the DACs rest in their return-to-zero state, so the
-current from vdd, vrefp and vrefn together is leakage, at most 0.35 µA (ff, 85 °C, 1.98 V) with the
-clock running at 2 MHz. vcm rises to vrefp, the integrators' outputs are held at vss and dout is low.
+In the CI run of commit 1d28119, with every leaf extracted: with pd high, every bias current is off
+and the DACs rest in their return-to-zero state, so the current from vdd, vrefp and vrefn together
+is leakage, at most 0.35 µA (ff, 85 °C, 1.98 V) with the clock running at 2 MHz. vcm rises to vrefp, the integrators' outputs are held at vss and dout is low.
 After pd falls, both integrators' output common modes settle within 10 mV in 4.4 µs at most (ss,
 -40 °C), and the ones density of the 256 clocks after 32 that follow is within 0.31 %FS at 0.3 FS.
 
@@ -134,10 +134,11 @@ Supply rejection
 ----------------
 
 The supply ripple referred to the input is at least 100 dB below the ripple at 1 kHz at every corner
-with the drawn first integrator, and at least 81.9 dB over 30 mismatch samples at tt (rows psrr and
-psrr_mismatch). A 10 mV ripple at 1 kHz therefore stays more than 120 dB below full scale. The
-rejection falls by 20 dB a decade, as the first integrator's gain does, and is 86.8 dB at the band
-edge, 7.8125 kHz, at tt:
+with the drawn first integrator, and at least 88.2 dB over 30 mismatch samples at tt (rows psrr and
+psrr_mismatch, CI run of commit 1d28119). A 10 mV ripple at 1 kHz therefore stays more than 120 dB
+below full scale. The rejection falls by 20 dB a decade, as the first integrator's gain does, and is
+86.8 dB at the band edge, 7.8125 kHz, at tt (``make psrr-curve`` at commit eab7f9b, before comp and
+rzlogic were drawn; the curve's integrator 1 is drawn in both):
 
 .. image:: psrr_tt.png
    :width: 60 %
@@ -149,9 +150,8 @@ The table gives each row of the specification and of the project over the four c
 1.62 V and -40 °C and 85 °C with high RC; ff at 1.98 V and 85 °C with low RC). Min and max are taken over
 the corners and their DC inputs, typ at tt. The last column says where each figure comes from: the
 loop model, fed by block simulations at the same corner, or the transistors. In every transistor run
-ota1, ota2, int1_rc, int2_rc, dac_sw and bias are the extracted layout, and comp and rzlogic are
-schematics with estimated wire loads, which signoff words as "schematic" for every row whose bench
-holds either. The offset rows give
+all eight leaves are their extracted layouts, with the wiring between them from the drawn macro's
+extraction, and the row macro_density runs the whole extracted macro. The offset rows give
 |mean| + 3σ of 30 mismatch samples as the bounds mean - 3σ and mean + 3σ. The logic rows come from
 Icarus and the OpenROAD flow, not from a corner. The noise figures inside the model are estimates from
 .noise, because ngspice's devices are silent in transient.

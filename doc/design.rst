@@ -295,6 +295,24 @@ quantizer (comp_cell_decide, rz_cell_gap).
        order. The dn path is the up path mirrored about one axis, so that up and dn see the same wires.
        The gate lines leave through the lower edge next to their drivers.
 
+The drawn comparator and rzlogic moved these rows against their schematics with estimated loads
+(CI run of commit 6241e31 against that of 1d28119, worst corner ss_cold unless said):
+
+- The comparator's decision for 1 mV, clk to q, went from 1.32 ns to 4.32 ns, and clk to dout from
+  1.77 ns to 5.22 ns, against 20 ns. The extra time is the wiring of the latch's internal nets dl,
+  dr, ol and or, 11 fF to 24 fF each; with every extracted capacitor removed the drawn devices give
+  the schematic's figure again (design notes, Quantizer, macro and run time).
+- The comparator's offset sigma went from 3.65 mV to 3.76 mV over the same 30 seeds: the drawn
+  common-centroid pair adds a mean of 1 mV to 2 mV from the latch's outputs (ol carries 1.6 fF more
+  than or). Both integrators' gain ahead of the comparator divides it at the modulator's input, and
+  the offset rows after trim are met (README, Results).
+- rzlogic's worst pulse edge went from 0.98 ns to 1.58 ns and its largest rz-to-pulse gap from
+  0.25 ns to 0.56 ns, against 2 ns and 1 ns, because each gate line now carries the 111 fF to 119 fF
+  of the bus across the macro, which the schematic's 25 fF estimate missed; the line drivers were
+  widened for it. The smallest gap rose from 0.09 ns to 0.26 ns at ff_hot.
+- The comparator's current rose from 0.54 µA to 0.78 µA and rzlogic's from 2.4 µA to 5.1 µA at
+  ff_hot, the charge of the drawn wiring and the bus, both against 10 µA.
+
 Magic extracts every finger as its own transistor, so ota1 alone came out as 227 transistors, 36 of
 them dummies with all four terminals on one net. ``make merged`` takes Magic's extraction of each drawn
 cell with transistors through the cell's own configuration (``signoff extract``) and writes
@@ -411,7 +429,8 @@ build/netlist/lahmon_macro.spice, joins the leaves' netlists with spice/integ1.s
 spice/integ2.spice and spice/lahmon.spice, which hold connectivity alone (review case X4). Its bench
 macro_dc (benches/macro_dc.sp) runs the extracted macro, with its parallel fingers merged, from the
 supply ramp at 0.3 FS through mod_dc's 288 clocks, and holds the ones-density error of the 256 clocks
-after 32 to 2 %FS (the locked row macro_density). The planted fault dac2_crossed_like_dac1 draws DAC2
+after 32 to 2 %FS (the locked row macro_density); it read -0.31 %FS (166 ones) at every corner in the
+CI run of commit 1d28119. The planted fault dac2_crossed_like_dac1 draws DAC2
 crossed as DAC1 is, as if its row had been copied with DAC1's nets; LVS finds int2_rc's summing nodes
 wired otherwise.
 
@@ -473,6 +492,38 @@ extraction of commit 3a1aa9f (every capacitor on the net in the macro's flat ext
 rzlogic, both dac_sw and the other leaves extracted alone) read 111 fF to 117 fF on the gate lines,
 45 fF on clkc, 38 fF on q, 93 fF on pd, 33 fF on pdb and 16 fF on vcm, each within 30 % of
 wires.spice, which therefore stands.
+
+Run time
+--------
+
+CI runs on machines of as few as 2 cores and stops at 120 minutes, so .ci/run must stay within 220
+core-minutes (user plus sys). The clean-clone run of commit 1d28119 took 28.5 minutes on 8 cores and
+191 core-minutes (188.3 user, 2.4 sys; README, Results). The tables below are ``make runtime``
+(lahmon/runtime.py) on that run's build/signoff: each check's wall time from signoff's reports, and
+each bench run's time from its folder's files. A bench run takes one thread, so its time is close to
+its core time, a little more where every core was busy, which is why the runs add up to 199 minutes
+against the 191 that ``time`` measured for the whole. The faults check reruns its rows in a copy, so
+it has no run folders here; lahmon's four faults took 5.8 minutes of wall time, most of it the
+rdac2_unit_doubled fault's model bench at four corners (about 20 core-minutes). The unit tests took
+5.8 minutes of one core beside the configurations, and the netlists, layouts and merged extractions
+about 1.5 minutes before them.
+
+.. include:: runtime.rst
+
+Where the time went and what was done about it (review case Z3):
+
+- Every drawn cell with parallel fingers is simulated from Magic's extraction with the fingers merged
+  into one kit instance (Layout), which roughly halved each whole-modulator run.
+- The whole-modulator transients (mod_dc, mod_overload, agree, macro_dc, mod_sine) take 120 of the 199
+  bench minutes.
+  They run the rows' full lengths; their time step and saved nodes are those of the first cut.
+- One run a corner serves the power-down rows, the wake-up and the model's agreement, and the pulse
+  response adds two 31-clock runs to it (46 s at tt).
+- rz_standard_vt and rzlogic_clock_ungated rerun only the dac_sw and rzlogic benches (2 to 4
+  core-minutes each). rdac2_unit_doubled reruns the model bench at every corner for its row sndr,
+  which it is held to by review case Y5; LVS of int2_rc would catch the same drawing in seconds.
+- The 220 core-minutes leave 29 for the next work; the decimator's flow and its behavioural view will
+  need part of that, so the next saving is the whole-modulator transients' time step.
 
 Loop model
 ----------
@@ -741,9 +792,16 @@ a millivolt in a few clocks. The agree bench measures it on transistors after th
 The row pulse_response holds the worst difference over the eight edges after the pulse, on int1 and
 int2, to 2 mV. At tt the transistors read 0.111, 0.119, 0.119 V on int1 and -0.122, -0.185, -0.237 V on
 int2 (the model within 0.5 mV), and the model without its DAC delays moves int2's first sample by
-4.4 mV, so the row would catch a model that left them out. At ss_hot the difference was 0.27 mV
-(signoff sim of the agree bench at commit 99ed9e0, comp and rzlogic as schematics). The long records
-stay outside CI (Long record on transistors).
+4.4 mV, so the row would catch a model that left them out. In the CI run of commit 1d28119, with
+every leaf drawn, the worst difference was 0.55 mV at tt, 0.42 mV at ss_cold, 0.47 mV at ss_hot and
+1.95 mV at ff_hot, met at ff_hot by 0.05 mV. At every corner int1's plateau after the pulse reads
+about 0.2 % above the model's (151.42 mV against 151.10 mV at ff_hot, 119.60 mV against 119.39 mV at
+tt), and int2, which integrates it, steps 0.4 % more a clock than the model at ff_hot and 0.1 % at tt,
+so int2's difference grows to 1.8 mV by the eighth clock at ff_hot. The 0.2 % on int1 is DAC1's
+charge into Ci1, which the model takes from the dac bench's charge and the passives bench's Ci1;
+which of the two the transistors' pulse departs from was not found in this work, and the row's
+margin at ff_hot is small until it is. The long records stay outside CI (Long record on
+transistors).
 
 gm choice
 ~~~~~~~~~

@@ -448,7 +448,10 @@ Quantizer, macro and run time
   20 minutes at tt without reaching its end, where the whole 330-clock power-down run took 3.4
   minutes. Cut to its first 1.2 µs, the deck still had not finished after 100 s; with the
   behavioural source that selects q reading the comparator alone it took 1 s, and adding ``0*v(alt)``
-  to that expression stalled it again, while ``0*time`` or ``0*v(vdd)`` did not. So ngspice-45 crawls
-  when a behavioural source reads a node that an independent pulse or PWL source alone drives. A 1 Ω
-  resistor between each such source and its node makes the deck's two runs take 46 s together.
+  to that expression stalled it again, while ``0*time`` or ``0*v(vdd)`` did not. In this deck, with the
+  drawn comparator and rzlogic (the same deck with both as schematics had run in 30 s), ngspice-45
+  crawls when the behavioural source reads a node that an independent pulse or PWL source alone
+  drives; why was not found. A 1 Ω resistor between each such source and its node makes the deck's
+  two runs take 46 s together, and pulse_response then read 0.55 mV at tt (``signoff sim`` of the
+  agree bench at commit 1d28119).
 

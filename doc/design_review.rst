@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, and a second set of cases was raised on the plan and
 the specification later. Each row gives the failing case, its severity, the fix (or the reason for none)
 and the test or run that covers it. The state column gives the figures of the last `signoff run` named in the README (the CI run of
-commit 6241e31) unless it names another run.
+commit 1d28119) unless it names another run.
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +55,7 @@ commit 6241e31) unless it names another run.
        printed at every corner.
      - offset (trimmed_mv over 30 seeds, step_trim_mv, step_corner_mv); trim_bench with cases 0.2 mV
        either side of six step boundaries, three of them in both orders, and the last count at code + 1
-     - met: trimmed |mean| + 3 sigma 0.65 mV at worst (ff_hot, 30 seeds a corner); trim_bench 0
+     - met: trimmed |mean| + 3 sigma 0.66 mV at worst (ff_hot, 30 seeds a corner); trim_bench 0
        failures in 38 cases, with one listed miss 0.05 mV from a boundary, below what a 16,384-clock
        count resolves (signoff/pending, trim_listed_miss)
    * - R6
@@ -131,7 +131,7 @@ commit 6241e31) unless it names another run.
      - The flat part is the nulling resistor's path (β gm1 (Rz - 1/gm2) above 1/(2π Rz Cc)). Rz is cut
        to 2.17 kΩ and Cc raised to 1.82 pF, within 113 µA.
      - ota1_gain_margin on the extracted cells at every corner
-     - met: 9.2 dB at worst (ss_cold); phase margin 53.2° at ff_hot, below the 60° budget and above the
+     - met: 9.3 dB at worst (ss_cold); phase margin 52.9° at ff_hot, below the 60° budget and above the
        45° row
    * - V4
      - mod_dc and mod_sine repeated their host section.
@@ -209,7 +209,7 @@ commit 6241e31) unless it names another run.
        the DAC uses; the decision time is read with comp and rzlogic together from the top's clk.
      - mod_dc counts the clocks at which dout differs from the polarity of the following DAC pulse
        (dout_pulse); comp_decide and dout_valid from the top's clk
-     - met: 0 at every corner and input; comp_decide 1.58 ns and dout_valid 2.20 ns at ss_cold
+     - met: 0 at every corner and input; comp_decide 4.32 ns and dout_valid 5.22 ns at ss_cold, drawn
    * - X3
      - The planned 32-clock recovery equals the ideal clipped loop's own at ss_cold, and a window
        counted from the recovery point starts displaced.
@@ -225,7 +225,8 @@ commit 6241e31) unless it names another run.
      - spice/ holds connectivity alone; the estimated loads are subcircuits in spice/wires.spice that
        each bench places on the nets it sees.
      - every bench of signoff/lahmon.toml; the macro's LVS when the macro is built
-     - done; the macro is not built yet (signoff/pending, macro)
+     - done: the macro's LVS passes against spice/'s connectivity joined with the leaves, and every
+       bench places spice/wires.spice, whose loads come from the macro's extraction
    * - X5
      - CI time once every leaf is extracted, 380 to 700 core-minutes by estimate against 240.
      - blocks the CI budget
@@ -233,8 +234,8 @@ commit 6241e31) unless it names another run.
        model's agreement; both overload signs in one run; the comparator decks step at up to 2 ns; the
        agreement bench skips the noise decks and swing sweeps.
      - the core-minutes of the CI run that the README names
-     - met, narrowly: 216 core-minutes (CI run of 6241e31 alone on the machine); the run of 82a5099
-       before the savings took 257, with a long record running beside it
+     - met: 191 core-minutes (CI run of 1d28119 alone on the machine) with every leaf and the macro
+       extracted; 216 in the run of 6241e31 before the merged extraction
    * - Y1
      - The model bench passed its block figures to the loop without the check that the loop command
        applies, and a hysteresis within its resolution read as negative.
@@ -292,7 +293,9 @@ commit 6241e31) unless it names another run.
        start, transistors against the loop model with the corner's block figures, over 8 clocks.
      - pulse_response at every corner (agree bench); leaving the DAC delays out of the model moves
        int2's first sample by 4.4 mV at tt against the 2 mV row
-     - STATE_Z1
+     - met: 0.55, 0.42, 0.47 and 1.95 mV at tt, ss_cold, ss_hot and ff_hot against 2 mV; the margin
+       at ff_hot is small, from int1's plateau 0.2 % above the model at every corner, cause not found
+       (design document, Pulse response)
    * - Z2
      - int2_rc's comments and the design document gave Rin2 and Rdac2 as 451 kΩ and 798.6 kΩ, the
        values of sky130.lib.spice; the sign-off's models give 406 kΩ and 714 kΩ at tt.
@@ -309,7 +312,8 @@ commit 6241e31) unless it names another run.
        merged into one kit instance (lahmon/fingers.py); a whole-modulator run takes about half the
        time. The table of core-minutes per configuration and bench is in the design document.
      - the core-minutes of the CI run that the README names
-     - STATE_Z3
+     - met: 191 core-minutes, 28.5 minutes on 8 cores, with the macro's runs and checks; the table is
+       in the design document (Run time)
    * - Z4
      - signoff/pending called the decimator and the temperature front end later work of the
        specification.
@@ -326,7 +330,8 @@ commit 6241e31) unless it names another run.
        PMOS row with the dn path mirrored), each with a row on the drawn cell in signoff/quantizer.toml.
      - comp_cell_decide and rz_cell_gap at every corner; every row of signoff/lahmon.toml on the drawn
        cells
-     - STATE_Q1
+     - met: comp_cell_decide 4.34 ns and rz_cell_gap 0.258 ns at worst; every row of
+       signoff/lahmon.toml on extracted cells, none "on the schematic"
    * - Q2
      - The gate-line bus across the macro carries 111 fF to 119 fF a line against the 25 fF estimated,
        and the first drawn rzlogic then put its worst pulse edge at 3.9 ns at ss_cold.
@@ -334,7 +339,8 @@ commit 6241e31) unless it names another run.
      - wires.spice carries the macro's extracted wiring on every net, the rzlogic and comparator
        testbenches place the bus on the gate lines, and rzlogic's line drivers were redesigned for it.
      - pulse_edges, rz_gap_positive and rz_gap_short at every corner with the bus
-     - STATE_Q2
+     - met: worst pulse edge 1.58 ns, largest gap 0.56 ns, smallest 0.26 ns (ss_cold, ss_cold,
+       ff_hot)
    * - M1
      - No drawn macro, so no LVS of the whole and no extracted whole modulator at the corners.
      - blocks a row
@@ -342,5 +348,6 @@ commit 6241e31) unless it names another run.
        supply and reference straps and edge pins, and writes GDS and LEF; signoff/macro.toml holds it
        to DRC, LVS, pex and the LEF check and runs macro_dc at every corner.
      - macro_density at every corner; the planted fault dac2_crossed_like_dac1 (lvs)
-     - STATE_M1
+     - met: DRC, LVS, pex and LEF pass; macro_density -0.31 %FS at every corner; the fault is caught
+       by LVS
 

@@ -38,84 +38,89 @@ doc/design_notes.rst.
 | pd | input | power-down, 1.8 V CMOS, high = off |
 | dout | output | bitstream, valid from 20 ns after each rising clk edge, low in power-down |
 
+Each pin's side and position on the drawn macro is in the pin map under Results, The macro.
+
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 6241e31 with an empty HOME and a copy
-of shared/ beside it, on 2026-12-24, which took 36 minutes on 8 cores and 216 core-minutes (213.1 user plus
-2.9 sys) with nothing else running (signoff 1.6c), within the 220 allowed. Every configuration ended `SIGNOFF PASS`:
-signoff/lahmon.toml with its 56 spec items and its four planted faults (rz_standard_vt in the dac_sw
-drawing, rdac2_unit_doubled in the int2_rc drawing, rzlogic_clock_ungated and trim_kept_bit_inverted),
-signoff/integ1.toml, signoff/integ2.toml, signoff/dac.toml and signoff/bias.toml with DRC, LVS and
-extraction of their cells, their rows and, for integ1, dac and bias, a layout fault caught by LVS.
-Every leaf but comp and rzlogic is simulated from its extracted layout in every row whose bench holds
-it; comp and rzlogic are schematics with estimated wire loads, and signoff words a row "on the
-schematic" when any cell of its bench is one. The SNDR rows come from the Python loop model, fed by
-block simulations at the same corner; the trim rows from Icarus and the OpenROAD flow.
-signoff/pending holds no spec row, only project items: one listed miss of the trim bench, the long transistor record's
-agreement with the model (design review, Y6), and the parts of the plan not built yet (comp and
-rzlogic drawn, the macro, the decimator and the temperature front end).
+The figures below come from `.ci/run` on a clean clone of commit 1d28119 with an empty HOME and a copy
+of shared/ beside it, on 2026-12-24, which took 28.5 minutes on 8 cores and 191 core-minutes (188.3
+user plus 2.4 sys) with nothing else running (signoff 1.6c), within the 220 allowed. Every
+configuration ended `SIGNOFF PASS`: signoff/lahmon.toml with its 57 spec items and its four planted
+faults (rz_standard_vt in the dac_sw drawing, rdac2_unit_doubled in the int2_rc drawing,
+rzlogic_clock_ungated in the rzlogic drawing, trim_kept_bit_inverted in the trim logic);
+signoff/integ1.toml, signoff/integ2.toml, signoff/dac.toml, signoff/bias.toml and
+signoff/quantizer.toml with DRC, LVS and extraction of their cells and their rows (integ1, dac and bias
+each with a layout fault caught by LVS); and signoff/macro.toml with DRC, LVS, extraction and the LEF
+check of the whole macro, its macro_density row on the extracted macro at every corner, and its
+planted assembly fault caught by LVS. All eight leaves are drawn, and every transistor row simulates
+their extracted layouts with the wiring between them from the macro's extraction, so no row reads
+"on the schematic". The SNDR rows come from the Python loop model, fed by block simulations at the
+same corner; the trim rows from Icarus and the OpenROAD flow. signoff/pending holds no spec row, only
+project items: one listed miss of the trim bench, and the parts of the plan not built yet (the
+decimator and the temperature front end).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| SNDR at -6 dBFS in 7.8125 kHz, Python model with the block parameters simulated at the corner | at least 74 | 79.023 | dB | ss_hot | 79.023 | 81.126 | met on the schematic |
-| stretch SNDR at -6 dBFS | at least 80 | 79.023 | dB | ss_hot | 79.023 | 81.126 | missed on the schematic (stretch) |
-| first-integrator input offset after trim, \|mean\|+3 sigma; code chosen at 27 C and 1.8 V | at least -1.5, at most 1.5 | 0.65182 | mV | ff_hot, 3sigma of 30 samples | -0.61842 | 0.65182 | met |
-| stretch offset after trim | at least -0.8, at most 0.8 | 0.65182 | mV | ff_hot, 3sigma of 30 samples | -0.61842 | 0.65182 | met (stretch) |
-| first-integrator input offset before trim, reported | no limit | -2.9536 | mV | tt, 3sigma of 30 samples | -2.982 | 2.9975 | measured (stretch) |
-| first OTA DC gain with its real load | at least 60 | 69.62 | dB | ff_hot | 69.62 | 71.582 | met on the schematic |
-| first OTA unity-gain bandwidth with its real load | at least 12 | 13.035 | MHz | ss_hot | 13.035 | 15.927 | met on the schematic |
-| whole modulator on transistors: ones-density error, 256 clocks after 32 settling clocks | at least -2, at most 2 | -0.78125 | %FS | tt vin_fs=0.0 | -0.78125 | 0 | met on the schematic |
-| supply and reference power of the whole modulator | at most 1.2 | 0.30566 | mW | tt vin_fs=0.0 | 0.30564 | 0.30566 | met on the schematic |
-| model minus transistors, same DC ones-density | at least -1.6, at most 1.6 | 0.78125 | %FS | ff_hot vin_fs=0.3 | 0 | 0.78125 | met on the schematic |
-| whole modulator on transistors: fitted amplitude of a -6 dBFS sine at fs/256 | at least -2, at most 2 | -0.025837 | %FS | tt | -0.025837 | -0.025837 | met on the schematic |
-| from the start of the supply ramp until both integrators' output common modes settle within 10 mV | at most 8 | 4.5005 | us | ff_hot vin_fs=0.0 | 3.5005 | 4.5005 | met on the schematic |
-| first integrator's differential loop phase margin | at least 45 | 53.187 | deg | ff_hot | 53.187 | 64.439 | met on the schematic |
-| first OTA's common-mode loop phase margin | at least 45 | 56.666 | deg | ff_hot | 56.666 | 68.161 | met on the schematic |
-| second integrator's differential loop phase margin | at least 45 | 58.083 | deg | ff_hot | 58.083 | 75.293 | met on the schematic |
-| second OTA's common-mode loop phase margin | at least 45 | 69.253 | deg | ff_hot | 69.253 | 77.535 | met on the schematic |
+| SNDR at -6 dBFS in 7.8125 kHz, Python model with the block parameters simulated at the corner | at least 74 | 78.942 | dB | ss_hot | 78.942 | 80.481 | met |
+| stretch SNDR at -6 dBFS | at least 80 | 78.942 | dB | ss_hot | 78.942 | 80.481 | missed (stretch) |
+| first-integrator input offset after trim, \|mean\|+3 sigma; code chosen at 27 C and 1.8 V | at least -1.5, at most 1.5 | -0.6629 | mV | ff_hot, 3sigma of 30 samples | -0.6629 | 0.56839 | met |
+| stretch offset after trim | at least -0.8, at most 0.8 | -0.6629 | mV | ff_hot, 3sigma of 30 samples | -0.6629 | 0.56839 | met (stretch) |
+| first-integrator input offset before trim, reported | no limit | -3.0078 | mV | tt, 3sigma of 30 samples | -3.0454 | 3.5197 | measured (stretch) |
+| first OTA DC gain with its real load | at least 60 | 69.62 | dB | ff_hot | 69.62 | 71.582 | met |
+| first OTA unity-gain bandwidth with its real load | at least 12 | 13.033 | MHz | ss_hot | 13.033 | 15.924 | met |
+| whole modulator on transistors: ones-density error, 256 clocks after 32 settling clocks | at least -2, at most 2 | -0.78125 | %FS | ff_hot vin_fs=0.5 | -0.78125 | 0 | met |
+| supply and reference power of the whole modulator | at most 1.2 | 0.30566 | mW | tt vin_fs=0.0 | 0.30563 | 0.30566 | met |
+| model minus transistors, same DC ones-density | at least -1.6, at most 1.6 | 0 | %FS | tt vin_fs=0.3 | 0 | 0 | met |
+| whole modulator on transistors: fitted amplitude of a -6 dBFS sine at fs/256 | at least -2, at most 2 | -0.097285 | %FS | tt | -0.097285 | -0.097285 | met |
+| from the start of the supply ramp until both integrators' output common modes settle within 10 mV | at most 8 | 4.5005 | us | ff_hot vin_fs=0.0 | 3.5005 | 4.5005 | met |
+| first integrator's differential loop phase margin | at least 45 | 52.865 | deg | ff_hot | 52.865 | 64.122 | met |
+| first OTA's common-mode loop phase margin | at least 45 | 56.612 | deg | ff_hot | 56.612 | 68.127 | met |
+| second integrator's differential loop phase margin | at least 45 | 59.144 | deg | ff_hot | 59.144 | 76.272 | met |
+| second OTA's common-mode loop phase margin | at least 45 | 69.405 | deg | ff_hot | 69.405 | 77.612 | met |
 | self-checking trim search bench around the modulator model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing and DRC violations of the trim logic | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup or hold slack, slow corner, 5% derate | at least 0 | 0.808 | ns | tt | 0.808 | 0.808 | met |
 | worst setup or hold slack, fast corner, 5% derate | at least 0 | 0.2544 | ns | tt | 0.2544 | 0.2544 | met |
-| counted clocks at which dout differs from the polarity of the DAC pulse that follows (X2) | at most 0 | 0 |  | tt vin_fs=-0.5 | 0 | 0 | met on the schematic |
-| clocks from the input's return until both integrators' differential outputs stay within 0.5 V | at most 64 | 37 | clocks | tt | 34 | 37 | met on the schematic |
-| ones-density error at 0.3 FS over 256 clocks counted from the 64th clock after the return | at least -2, at most 2 | 0.46875 | %FS | ss_hot | -0.3125 | 0.46875 | met on the schematic |
-| current from vdd, vrefp and vrefn together in power-down, clk running at 2 MHz | at most 1 | 0.3461 | uA | ff_hot vin_fs=0.3 | 0.0089827 | 0.3461 | met on the schematic |
-| from the fall of pd until both integrators' output common modes settle within 10 mV | at most 8 | 4.3755 | us | ss_cold vin_fs=0.3 | 2.8755 | 4.3755 | met on the schematic |
-| ones-density error at 0.3 FS, 256 clocks after 32 that follow the fall of pd | at least -2, at most 2 | -0.3125 | %FS | tt vin_fs=0.3 | -0.3125 | -0.3125 | met on the schematic |
-| OTA1 tail Vds - Vdsat, nfet_01v8_lvt pair at 0.9 V (R2) | at least 0.1 | 0.29794 | V | ss_cold | 0.29794 | 0.38427 | met on the schematic |
-| OTA2 tail Vds - Vdsat (R2) | at least 0.1 | 0.26903 | V | ss_cold | 0.26903 | 0.3639 | met on the schematic |
-| OTA1 supply current including its 5 uA ibias | at most 120 | 113.12 | uA | tt | 113.12 | 113.12 | met on the schematic |
-| OTA2 supply current including its 5 uA ibias | at most 50 | 46.559 | uA | tt | 46.559 | 46.559 | met on the schematic |
-| OTA2 gain with its real load | at least 50 | 65.472 | dB | ff_hot | 65.472 | 67.197 | met on the schematic |
-| OTA2 unity-gain frequency with its real load | at least 8 | 8.6621 | MHz | ss_hot | 8.6621 | 11.048 | met on the schematic |
-| first integrator's differential loop gain margin | at least 6 | 9.1796 | dB | ss_cold | 9.1796 | 10.306 | met on the schematic |
-| second integrator's differential loop gain margin | at least 10 | 13.511 | dB | ff_hot | 13.511 | 28.452 | met on the schematic |
-| loop through Ci1, the summing nodes and the pair's tail, with the CMFB working | at most -10 | -12.682 | dB | ff_hot | -15.144 | -12.682 | met on the schematic |
-| loop through Ci2, the summing nodes and the pair's tail, with the CMFB working | at most -10 | -14.935 | dB | ff_hot | -17.04 | -14.935 | met on the schematic |
-| supply ripple at 1 kHz referred to the input, every mismatch sample | at least 60 | 81.921 | dB | tt sample 9 | 81.921 | 106.54 | met on the schematic |
-| supply ripple at 1 kHz referred to the input, drawn integrator 1 without mismatch | at least 60 | 100.53 | dB | ss_cold | 100.53 | 104.61 | met on the schematic |
+| counted clocks at which dout differs from the polarity of the DAC pulse that follows (X2) | at most 0 | 0 |  | tt vin_fs=-0.5 | 0 | 0 | met |
+| clocks from the input's return until both integrators' differential outputs stay within 0.5 V | at most 64 | 37 | clocks | tt | 34 | 37 | met |
+| ones-density error at 0.3 FS over 256 clocks counted from the 64th clock after the return | at least -2, at most 2 | 0.46875 | %FS | ss_cold | -0.3125 | 0.46875 | met |
+| current from vdd, vrefp and vrefn together in power-down, clk running at 2 MHz | at most 1 | 0.34663 | uA | ff_hot vin_fs=0.3 | 0.0090165 | 0.34663 | met |
+| from the fall of pd until both integrators' output common modes settle within 10 mV | at most 8 | 4.3755 | us | ss_cold vin_fs=0.3 | 2.8755 | 4.3755 | met |
+| ones-density error at 0.3 FS, 256 clocks after 32 that follow the fall of pd | at least -2, at most 2 | -0.3125 | %FS | tt vin_fs=0.3 | -0.3125 | -0.3125 | met |
+| int1 and int2 for one DAC pulse over the 8 clocks after it, transistors against the loop model, worst difference | at most 2 | 1.9483 | mV | ff_hot vin_fs=0.3 | 0.41812 | 1.9483 | met |
+| OTA1 tail Vds - Vdsat, nfet_01v8_lvt pair at 0.9 V (R2) | at least 0.1 | 0.29794 | V | ss_cold | 0.29794 | 0.38427 | met |
+| OTA2 tail Vds - Vdsat (R2) | at least 0.1 | 0.26903 | V | ss_cold | 0.26903 | 0.3639 | met |
+| OTA1 supply current including its 5 uA ibias | at most 120 | 113.12 | uA | tt | 113.12 | 113.12 | met |
+| OTA2 supply current including its 5 uA ibias | at most 50 | 46.559 | uA | tt | 46.559 | 46.559 | met |
+| OTA2 gain with its real load | at least 50 | 65.472 | dB | ff_hot | 65.472 | 67.197 | met |
+| OTA2 unity-gain frequency with its real load | at least 8 | 8.7028 | MHz | ss_hot | 8.7028 | 11.101 | met |
+| first integrator's differential loop gain margin | at least 6 | 9.2865 | dB | ss_cold | 9.2865 | 10.408 | met |
+| second integrator's differential loop gain margin | at least 10 | 13.536 | dB | ff_hot | 13.536 | 28.113 | met |
+| loop through Ci1, the summing nodes and the pair's tail, with the CMFB working | at most -10 | -12.692 | dB | ff_hot | -15.155 | -12.692 | met |
+| loop through Ci2, the summing nodes and the pair's tail, with the CMFB working | at most -10 | -14.961 | dB | ff_hot | -17.058 | -14.961 | met |
+| supply ripple at 1 kHz referred to the input, every mismatch sample | at least 60 | 88.181 | dB | tt sample 3 | 88.181 | 102.99 | met |
+| supply ripple at 1 kHz referred to the input, drawn integrator 1 without mismatch | at least 60 | 100.56 | dB | ss_cold | 100.56 | 104.61 | met |
 | offset change for one code step at 27 C and 1.8 V; positive means the ones density rises with the code | at least 0.4, at most 0.6 | 0.5192 | mV | tt | 0.5191 | 0.5192 | met |
 | the same step at the corner's own temperature and supply, 20 % drift budget (R5, R8) | at least 0.4, at most 0.6 | 0.5837 | mV | ff_hot | 0.4531 | 0.5837 | met |
-| worst reference switch on-resistance, 10 mV from its own reference | at most 200 | 131.76 | ohm | ss_hot | 91.46 | 131.76 | met on the schematic |
-| spread of the four reference switch resistances | at most 50 | 31.709 | ohm | tt | 18.329 | 31.709 | met on the schematic |
-| rz short at 0.9 V | at most 10000 | 2424.8 | ohm | ss_cold | 299.73 | 2424.8 | met on the schematic |
-| DAC1 charge per pulse against ideal pulses of the same timing into a second int1_rc | at least -0.3, at most 0.3 | 0.038349 | % | ss_hot | -0.029854 | 0.038349 | met on the schematic |
-| DAC2 charge per pulse against ideal pulses into a second int2_rc | at least -0.3, at most 0.3 | 0.072194 | % | ss_hot | 0.0042161 | 0.072194 | met on the schematic |
-| clk rise to q for 1 mV beyond the trip point, into the real rzlogic | at most 20 | 1.58 | ns | ss_cold | 0.72 | 1.58 | met on the schematic |
-| 1 mV of the opposite sign after a full-scale decision is decided right | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| comparator mean supply current at 2 MHz | at most 10 | 0.36406 | uA | ff_hot | 0.25077 | 0.36406 | met on the schematic |
-| comparator input offset sigma | at most 10 | 3.7111 | mV | tt, sigma of 30 samples | 3.7111 | 3.7111 | met on the schematic |
-| clk rise to dout for a 1 mV decision, 50 fF load | at most 20 | 2.196 | ns | ss_cold | 0.973 | 2.196 | met on the schematic |
-| smallest gap between the rz gate and a pulse gate (break before make) | at least 0.01 | 0.145 | ns | ff_hot | 0.145 | 0.306 | met on the schematic |
-| largest gap between the rz gate and a pulse gate | at most 1 | 0.464 | ns | ss_cold | 0.224 | 0.464 | met on the schematic |
-| worst pulse edge delay from its clk edge | at most 2 | 1.697 | ns | ss_cold | 0.814 | 1.697 | met on the schematic |
-| up against dn pulse width | at most 0.1 | 0.017333 | ns | ss_cold | 0.0036667 | 0.017333 | met on the schematic |
-| rzlogic mean supply current with two dac_sw loads and 50 fF on dout | at most 10 | 2.0035 | uA | ff_hot | 1.4346 | 2.0035 | met on the schematic |
-| peak of a pulse line while rz is on or while q steps | at most 0.3 | 0.048562 | V | ff_hot | 0.023876 | 0.048562 | met on the schematic |
-| with pd high and clk running: rz on, up, dn, dout and the comparator's clock low | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| rzlogic supply current with pd high and clk running, two dac_sw loads | at most 0.2 | 0.022606 | uA | ff_hot | 0.002089 | 0.022606 | met on the schematic |
+| worst reference switch on-resistance, 10 mV from its own reference | at most 200 | 131.76 | ohm | ss_hot | 91.46 | 131.76 | met |
+| spread of the four reference switch resistances | at most 50 | 31.709 | ohm | tt | 18.329 | 31.709 | met |
+| rz short at 0.9 V | at most 10000 | 2424.8 | ohm | ss_cold | 299.73 | 2424.8 | met |
+| DAC1 charge per pulse against ideal pulses of the same timing into a second int1_rc | at least -0.3, at most 0.3 | 0.1571 | % | ss_hot | 0.046511 | 0.1571 | met |
+| DAC2 charge per pulse against ideal pulses into a second int2_rc | at least -0.3, at most 0.3 | 0.19117 | % | ss_hot | 0.079689 | 0.19117 | met |
+| clk rise to q for 1 mV beyond the trip point, into the real rzlogic | at most 20 | 4.32 | ns | ss_cold | 1.83 | 4.32 | met |
+| 1 mV of the opposite sign after a full-scale decision is decided right | at least 1 | 1 |  | tt | 1 | 1 | met |
+| comparator mean supply current at 2 MHz | at most 10 | 0.78377 | uA | ff_hot | 0.5648 | 0.78377 | met |
+| comparator input offset sigma | at most 10 | 3.7595 | mV | tt, sigma of 30 samples | 3.7595 | 3.7595 | met |
+| clk rise to dout for a 1 mV decision, 50 fF load | at most 20 | 5.221 | ns | ss_cold | 2.263 | 5.221 | met |
+| smallest gap between the rz gate and a pulse gate (break before make) | at least 0.01 | 0.262 | ns | ff_hot | 0.262 | 0.529 | met |
+| largest gap between the rz gate and a pulse gate | at most 1 | 0.557 | ns | ss_cold | 0.269 | 0.557 | met |
+| worst pulse edge delay from its clk edge | at most 2 | 1.582 | ns | ss_cold | 0.791 | 1.582 | met |
+| up against dn pulse width | at most 0.1 | 0.0066667 | ns | ss_hot | 0.0013333 | 0.0066667 | met |
+| rzlogic mean supply current with two dac_sw loads and 50 fF on dout | at most 10 | 5.0656 | uA | ff_hot | 3.897 | 5.0656 | met |
+| peak of a pulse line while rz is on or while q steps | at most 0.3 | 0.012343 | V | ff_hot | 0.0085282 | 0.012343 | met |
+| with pd high and clk running: rz on, up, dn, dout and the comparator's clock low | at least 1 | 1 |  | tt | 1 | 1 | met |
+| rzlogic supply current with pd high and clk running, two dac_sw loads | at most 0.2 | 0.024689 | uA | ff_hot | 0.0027244 | 0.024689 | met |
 
 The drawn first integrator alone (signoff/integ1.toml, every cell extracted):
 
@@ -127,7 +132,7 @@ The drawn second integrator alone (signoff/integ2.toml):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| second integrator's differential loop phase margin, extracted ota2 in the extracted int2_rc alone, at every corner | at least 45 | 58.042 | deg | ff_hot | 58.042 | 75.234 | met |
+| second integrator's differential loop phase margin, extracted ota2 in the extracted int2_rc alone, at every corner | at least 45 | 59.327 | deg | ff_hot | 59.327 | 76.42 | met |
 
 The drawn DAC switches alone (signoff/dac.toml):
 
@@ -141,28 +146,72 @@ The drawn bias alone (signoff/bias.toml):
 |---|---|---|---|---|---|---|---|
 | \|vcm - 0.9 V\| of the drawn bias, references through 10 ohm, both mirror outputs into OTA input diodes | at most 5 | 0.22248 | mV | ss_hot | 0.15014 | 0.22248 | met |
 
+The drawn comparator and rzlogic alone (signoff/quantizer.toml):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| clk rise to q for 1 mV beyond the trip point, drawn comp clocked by the drawn rzlogic | at most 20 | 4.34 | ns | ss_cold | 1.83 | 4.34 | met |
+| smallest gap between the rz gate and a pulse gate (break before make) of the drawn rzlogic | at least 0.01 | 0.258 | ns | ff_hot | 0.258 | 0.524 | met |
+
+The whole drawn macro (signoff/macro.toml):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| whole modulator as one extracted macro: ones-density error at 0.3 FS over 256 clocks after 32 settling clocks | at least -2, at most 2 | -0.3125 | %FS | tt | -0.3125 | -0.3125 | met |
+
 The ones-density runs of that run gave these errors (%FS, one count in 256 is 0.78 %FS):
 
 | Corner | -0.5 FS | 0 FS | +0.5 FS |
 |---|---|---|---|
-| tt | 0.00 | -0.78 | 0.00 |
+| tt | 0.00 | 0.00 | 0.00 |
 | ss_cold | 0.00 | 0.00 | 0.00 |
-| ss_hot | 0.00 | -0.78 | 0.00 |
+| ss_hot | 0.00 | 0.00 | 0.00 |
 | ff_hot | 0.00 | 0.00 | -0.78 |
 
-
-The stretch rows: the SNDR reads 79.0 dB at worst (ss_hot) against 80 dB, and the offset after trim
-0.65 mV against 0.8 mV, met. Each 288-clock whole-modulator run of that CI run took 4 to 5.5 minutes on
-one thread with every core busy (the first cut took 1.9 to 2.4 minutes with only integrator 1 drawn),
-the 464-clock mod_overload 7 to 9 minutes, and the agree bench 7 minutes a corner with its block
-figures. The datasheet (doc/datasheet.rst) takes its results table from the same run.
+The stretch rows: the SNDR reads 78.9 dB at worst (ss_hot) against 80 dB, missed, and the offset
+after trim 0.66 mV against 0.8 mV, met. The row pulse_response is met with little margin at ff_hot
+(1.95 mV against 2 mV; design document, Pulse response). The run's time per configuration and bench
+is in the design document (Run time): the 12 mod_dc runs took 45 core-minutes, the offset bench 23,
+the agree bench 22, mod_overload 21, the model bench 20 and the macro's four runs 23.
 
 The crossings of the ranges, run once outside CI, are in doc/crossings.rst (commit 16193b9, before the
-power-down and the drawing of the other leaves). The drawn leaves (``make pictures``):
+power-down and the drawing of the other leaves).
+
+### The macro
+
+Lahmon is one drawn macro, build/layout/lahmon.gds with build/layout/lahmon.lef, 934.6 µm by
+434.9 µm (0.406 mm²), written by Magic from layout/lahmon.tcl (`make layout`). The pin map below is
+generated from the LEF by `python3 -m lahmon.pinmap`:
+
+<!-- generated by python3 -m lahmon.pinmap from build/layout/lahmon.lef -->
+lahmon: 934.575 µm by 434.890 µm; positions along the side from the lower-left corner.
+
+| pin | direction | side | position (µm) | layer |
+|---|---|---|---|---|
+| vss | inout | left | 3.600 | met5 |
+| vdd | inout | left | 8.600 | met5 |
+| vinp | input | left | 285.580 | met2 |
+| vinn | input | left | 286.380 | met2 |
+| vrefp | inout | left | 416.290 | met5 |
+| vrefn | inout | left | 421.290 | met5 |
+| ibias | input | bottom | 434.640 | met4 |
+| dout | output | bottom | 801.885 | met4 |
+| pd | input | top | 440.640 | met4 |
+| trim0 | input | top | 448.640 | met4 |
+| trim1 | input | top | 450.640 | met4 |
+| trim2 | input | top | 452.640 | met4 |
+| trim3 | input | top | 454.640 | met4 |
+| trim4 | input | top | 456.640 | met4 |
+| clk | input | top | 803.885 | met4 |
+
+![lahmon macro layout](doc/lahmon_layout.png)
+
+The drawn leaves (`make pictures`):
 
 ![ota1 layout](doc/ota1_layout.png) ![int1_rc layout](doc/int1_rc_layout.png)
 ![ota2 layout](doc/ota2_layout.png) ![int2_rc layout](doc/int2_rc_layout.png)
 ![dac_sw layout](doc/dac_sw_layout.png) ![bias layout](doc/bias_layout.png)
+![comp layout](doc/comp_layout.png) ![rzlogic layout](doc/rzlogic_layout.png)
 
 ![mod_dc at tt](doc/mod_dc_tt.png)
 
@@ -179,10 +228,11 @@ make, Python 3 with the packages in requirements.txt, the SKY130 PDK under `$PDK
 reason, in signoff/pending.
 
     make netlist        # xschem leaves into build/netlist/
-    make layout         # every drawn leaf from its Magic script into build/layout/
+    make layout         # every drawn leaf and the macro (GDS and LEF) from their Magic scripts into build/layout/
     make test           # what CI runs: netlists, layouts, unit tests, signoff run on every configuration
     make sim            # the modulator at tt on a 0.3 FS DC input: ones density, build/sim/mod_dc.png
-    make pictures       # doc/CELL_layout.png of every drawn leaf from the built layouts
+    make pictures       # doc/CELL_layout.png of every drawn cell and the macro, doc/macro_pins.rst from the LEF
+    make runtime        # after make test: doc/runtime.rst, where the sign-off's time went
     make crossings      # every block bench once at the crossings of the ranges, into doc/crossings.rst
     make long-spectrum  # 8,192-clock sine record on transistors (CORNER, RELTOL); hours, not in CI
     make gm-sweep       # OTA1's gm against the model's SNDR at ss_hot, doc/gm_sweep.rst and .png
@@ -194,7 +244,8 @@ reason, in signoff/pending.
 
 `.ci/run` installs the Python packages and calls `make test`. signoff/lahmon.toml holds the whole
 modulator (kind models), and each drawn group has a configuration of kind analog: signoff/integ1.toml
-(ota1, int1_rc), signoff/integ2.toml (ota2, int2_rc), signoff/dac.toml (dac_sw) and signoff/bias.toml
-(bias). The datasheet is doc/datasheet.rst, the production trim procedure doc/trim_procedure.rst, the
+(ota1, int1_rc), signoff/integ2.toml (ota2, int2_rc), signoff/dac.toml (dac_sw), signoff/bias.toml
+(bias), signoff/quantizer.toml (comp, rzlogic) and signoff/macro.toml (the whole macro, lahmon). The
+datasheet is doc/datasheet.rst, the production trim procedure doc/trim_procedure.rst, the
 design doc/design.rst, the review of its plan doc/design_review.rst and the failures met on the way
 doc/design_notes.rst.
