@@ -81,8 +81,9 @@ def collect(root):
     for report in reports:
         name, checks = read_report(report)
         spec = report.parent / "spec"
-        runs = bench_runs(spec) if "spec" in checks and checks["spec"] > 0 else {}
-        if "spec" in checks and checks["spec"] > 0 and not runs:
+        ran = checks.get("spec", 0.0) > 0
+        runs = bench_runs(spec) if ran else {}
+        if ran and not runs:
             raise TimingError(f"{spec}: the spec check ran but no run folder is there")
         found.append((name, checks, runs))
     return found

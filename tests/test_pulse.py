@@ -36,6 +36,13 @@ def write_trace(path, int1, int2, params=PARAMS, clock=True):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
+def write_params(folder, params):
+    """The bench's params.txt, one key = value a line."""
+    with open(folder / "params.txt", "w") as handle:
+        for key, value in params.items():
+            handle.write(f"{key} = {value}\n")
+
+
 def write_bench(folder, figures, params=PARAMS, extra=None, clock=True):
     """Both runs of the bench as the model gives them; extra adds (run, integrator, clock, volts)."""
     for flip, name in enumerate(pulse.TRACES):
@@ -44,9 +51,7 @@ def write_bench(folder, figures, params=PARAMS, extra=None, clock=True):
             if run == flip:
                 (int1 if integrator == 1 else int2)[clock_index - int(params["n_open"])] += volts
         write_trace(folder / name, int1, int2, params, clock)
-    with open(folder / "params.txt", "w") as handle:
-        for key, value in params.items():
-            handle.write(f"{key} = {value}\n")
+    write_params(folder, params)
     return folder
 
 
@@ -129,21 +134,15 @@ def test_garbled_trace_fails(tmp_path):
 
 
 def test_missing_parameter_fails(tmp_path):
-    params = {key: value for key, value in PARAMS.items() if key != "n_flip"}
     folder = write_bench(tmp_path, corner_blocks(), params=dict(PARAMS))
-    with open(folder / "params.txt", "w") as handle:
-        for key, value in params.items():
-            handle.write(f"{key} = {value}\n")
+    write_params(folder, {key: value for key, value in PARAMS.items() if key != "n_flip"})
     with pytest.raises(MeasureError, match="n_flip"):
         pulse.measure(folder, corner_blocks())
 
 
 def test_flip_outside_the_pattern_fails(tmp_path):
-    params = dict(PARAMS, n_flip=30)
     folder = write_bench(tmp_path, corner_blocks(), params=PARAMS)
-    with open(folder / "params.txt", "w") as handle:
-        for key, value in params.items():
-            handle.write(f"{key} = {value}\n")
+    write_params(folder, dict(PARAMS, n_flip=30))
     with pytest.raises(MeasureError, match="flipped bit"):
         pulse.measure(folder, corner_blocks())
 
