@@ -498,7 +498,9 @@ Run time
 
 CI runs on machines of as few as 2 cores and stops at 120 minutes, so .ci/run must stay within 220
 core-minutes (user plus sys). The clean-clone run of commit 1d28119 took 28.5 minutes on 8 cores and
-191 core-minutes (188.3 user, 2.4 sys; README, Results). The tables below are ``make runtime``
+191 core-minutes (188.3 user, 2.4 sys; README, Results). The clean-clone run of commit 356af54, on
+another machine of 8 cores, took 18.7 minutes and 124 core-minutes (122.2 user, 2.0 sys) for the
+same rows and values, 35 % less core time; the budget is held against the slower of the two runs. The tables below are ``make runtime``
 (lahmon/runtime.py) on that run's build/signoff: each check's wall time from signoff's reports, and
 each bench run's time from its folder's files. A bench run takes one thread, so its time is close to
 its core time, a little more where every core was busy, which is why the runs add up to 199 minutes
@@ -797,11 +799,43 @@ every leaf drawn, the worst difference was 0.55 mV at tt, 0.42 mV at ss_cold, 0.
 1.95 mV at ff_hot, met at ff_hot by 0.05 mV. At every corner int1's plateau after the pulse reads
 about 0.2 % above the model's (151.42 mV against 151.10 mV at ff_hot, 119.60 mV against 119.39 mV at
 tt), and int2, which integrates it, steps 0.4 % more a clock than the model at ff_hot and 0.1 % at tt,
-so int2's difference grows to 1.8 mV by the eighth clock at ff_hot. The 0.2 % on int1 is DAC1's
-charge into Ci1, which the model takes from the dac bench's charge and the passives bench's Ci1;
-which of the two the transistors' pulse departs from was not found in this work, and the row's
-margin at ff_hot is small until it is. The long records stay outside CI (Long record on
-transistors).
+so int2's difference grows to 1.8 mV by the eighth clock at ff_hot.
+
+The cause was then looked for in the agree bench's run folders of the CI run of commit 356af54, at
+ff_hot unless named, with ngspice on the saved decks and the loop model changed outside the project.
+Neither of the first two suspects is it: the dac bench with the gate-line bus of spice/wires.spice
+on its lines, which it lacks, gives 0.03 % more DAC1 charge and 0.15 ns more delay, and the pulse deck
+at reltol 1e-4 moves no sample by more than 0.04 mV. Two figures of OTA1 are:
+
+- The model's OTA takes the loop gain's unity crossing as its gain-bandwidth. OTA1's loop gain in
+  the loops deck of the agree bench's block figures reads \|A\|·f of 20.1 MHz to 20.4 MHz from
+  0.3 MHz to 4 MHz but crosses unity at 15.7 MHz, 29 % lower than 20.4 MHz, because its second pole lies near the crossing (OTA2: 12.0 and 11.0 MHz). A
+  slower OTA holds its summing node further from ground while the integrator ramps, so more of each
+  pulse's charge leaves through Rin1 and Rdac1: in the transistors the summing node sits 4.80 mV
+  (differential) off ground during the ramp of 0.605 V/µs, which is the ramp over 2π·20.1 MHz. With
+  the mid-band figure the model's plateau on int1 meets the transistors' within 0.08 mV at every
+  corner.
+- The model holds no capacitance on the summing nodes. OTA1's input pair (W/L 192/3 a side) loads
+  each with 2.60 pF (2.68 pF at tt, from the loops deck's gate currents, flat from 1 MHz to 30 MHz),
+  against Ci1 of 8.18 pF, and that capacitance holds part of each pulse's charge while the summing
+  node is off ground. In the transistors the charge on Ci1 rises 8.3 ns behind the falling clock
+  edge, where the dac bench's current rises 5.5 ns behind it. The loops deck breaks the loop at
+  the gates, so its loop gain leaves this load out too. With the mid-band gain-bandwidth alone, the
+  model's int1 runs 1.1 mV to 1.7 mV ahead of the transistors at the end of the pulse, which the
+  unity-crossing figure had hidden.
+
+With both, and with the second pole at the loop gain's phase at its crossing (27 MHz for OTA1, 18
+MHz for OTA2), the model's int1 meets the transistors within 0.21 mV at every corner, and int2's steps
+from the second clock to the seventh within 0.05 mV at ff_hot and ss_hot. The worst difference over the eight edges is then
+0.18/2.01 mV (int1/int2) at tt, 0.17/0.44 mV at ss_cold, 0.21/0.44 mV at ss_hot and 0.13/0.93 mV at
+ff_hot. The rest of int2's difference lies on its last samples, where the flipped run's int2 reaches
+1.44 V at tt and 1.04 V at ff_hot, beyond the ±0.8 V of review case R4. There OTA2 compresses and the
+model does not. At ss_hot (0.62 V at most) and ss_cold (0.78 V) the last step stays within 0.4 mV of
+the model.
+This mend is not in the model yet. With it the row would miss at tt by its last sample unless the
+pattern first keeps int2 within its swing, so both go in together. Until then the row's margin at
+ff_hot stays small, and the model runs OTA1 29 % slower than the circuit, with no summing-node load.
+The long records stay outside CI (Long record on transistors).
 
 gm choice
 ~~~~~~~~~

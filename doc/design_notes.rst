@@ -455,3 +455,11 @@ Quantizer, macro and run time
   two runs take 46 s together, and pulse_response then read 0.55 mV at tt (``signoff sim`` of the
   agree bench at commit 1d28119).
 
+- **Pulse response 0.05 mV inside its row at ff_hot.** int1's plateau after one pulse read 0.2 %
+  above the loop model's at every corner. Cause: the model takes each OTA's gain-bandwidth at the
+  loop gain's unity crossing, 29 % below OTA1's mid band (15.7 MHz against 20.4 MHz at ff_hot), and
+  it holds no capacitance on the summing nodes, where OTA1's input pair puts 2.6 pF a side. The two
+  errors partly cancel at the end of the pulse. Fix: not made yet. Both figures, tried on the agree
+  bench's folders of the CI run of commit 356af54, put int1 within 0.21 mV at every corner. The pulse
+  pattern must also keep int2 within its swing first, or int2's last samples miss by up to 2.0 mV at
+  tt (design document, Pulse response).

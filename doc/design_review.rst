@@ -235,7 +235,8 @@ commit 1d28119) unless it names another run.
        agreement bench skips the noise decks and swing sweeps.
      - the core-minutes of the CI run that the README names
      - met: 191 core-minutes (CI run of 1d28119 alone on the machine) with every leaf and the macro
-       extracted; 216 in the run of 6241e31 before the merged extraction
+       extracted, 124 in the run of 356af54 on another machine; 216 in the run of 6241e31
+       before the merged extraction
    * - Y1
      - The model bench passed its block figures to the loop without the check that the loop command
        applies, and a hysteresis within its resolution read as negative.
@@ -294,8 +295,12 @@ commit 1d28119) unless it names another run.
      - pulse_response at every corner (agree bench); leaving the DAC delays out of the model moves
        int2's first sample by 4.4 mV at tt against the 2 mV row
      - met: 0.55, 0.42, 0.47 and 1.95 mV at tt, ss_cold, ss_hot and ff_hot against 2 mV; the margin
-       at ff_hot is small, from int1's plateau 0.2 % above the model at every corner, cause not found
-       (design document, Pulse response)
+       at ff_hot is small. Cause found, mend open: the model takes OTA1's gain-bandwidth at the loop
+       gain's unity crossing (15.7 MHz at ff_hot) where its mid band reads 20.4 MHz, and it leaves out
+       OTA1's 2.6 pF input capacitance on each summing node. Tried on the CI run's folders outside the
+       project, both put int1 within 0.21 mV at every corner. int2's last samples then miss by up to
+       2.0 mV at tt, where the pattern drives int2 to 1.44 V, beyond R4's swing. Neither is in the
+       model yet (design document, Pulse response)
    * - Z2
      - int2_rc's comments and the design document gave Rin2 and Rdac2 as 451 kΩ and 798.6 kΩ, the
        values of sky130.lib.spice; the sign-off's models give 406 kΩ and 714 kΩ at tt.

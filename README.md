@@ -44,7 +44,10 @@ Each pin's side and position on the drawn macro is in the pin map under Results,
 
 The figures below come from `.ci/run` on a clean clone of commit 1d28119 with an empty HOME and a copy
 of shared/ beside it, on 2026-12-24, which took 28.5 minutes on 8 cores and 191 core-minutes (188.3
-user plus 2.4 sys) with nothing else running (signoff 1.6c), within the 220 allowed. Every
+user plus 2.4 sys) with nothing else running (signoff 1.6c), within the 220 allowed. A second
+clean-clone run, of commit 356af54 (two review mends to lahmon/runtime.py and tests/test_pulse.py),
+on another machine of 8 cores, gave the same value in every row of these tables and took 18.7
+minutes and 124 core-minutes (122.2 user plus 2.0 sys). Every
 configuration ended `SIGNOFF PASS`: signoff/lahmon.toml with its 57 spec items and its four planted
 faults (rz_standard_vt in the dac_sw drawing, rdac2_unit_doubled in the int2_rc drawing,
 rzlogic_clock_ungated in the rzlogic drawing, trim_kept_bit_inverted in the trim logic);
