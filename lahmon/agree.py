@@ -34,10 +34,11 @@ def inline_includes(text, root=ROOT, seen=()):
     lines = []
     for line in text.splitlines():
         match = INCLUDE.match(line)
-        if not match or Path(match.group(1).strip("'\"")).is_absolute():
+        name = match.group(1).strip("'\"") if match else None
+        if not match or Path(name).is_absolute():
             lines.append(line)
             continue
-        path = Path(root) / match.group(1).strip("'\"")
+        path = Path(root) / name
         if path in seen:
             raise MeasureError(f"{path}: included from itself")
         try:
