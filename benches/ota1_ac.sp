@@ -14,7 +14,7 @@ rota1 vdd ib1 10meg
 iota2 vdd ib2 {bias_current}
 rota2 vdd ib2 10meg
 
-* The CM runs drive OTA1's vcm pin alone; the step checks that the whole CM system settles.
+* The step on OTA1's vcm pin alone checks that the whole CM system settles.
 vcmstep cm1src 0 dc {vcm} ac 0 pulse({vcm} {vcm+0.02} 1u 10n 10n 1 2)
 rcm1 cm1src vcm1 1k
 vcmfix cm2src 0 {vcm}
@@ -55,22 +55,25 @@ rinn vinn0 vinn 50
 x1rc vinp vinn dac1p dac1n sump sumn int1p int1n vss int1_rc
 x1wires int1p int1n sump sumn dac1p dac1n vss integ1_wires
 xdac1 vdd vss vrefp vrefn dac1p dac1n up upb dn dnb rz rzb dac_sw
-xota1 vdd_ota1 vss gate1p gate1n int1p int1n vcm1 ib1 trim4 trim3 trim2 trim1 trim0 pd pdb ota1
+* ota1_cut is the corner's ota1 with the gate of its CM sense device on a port of its own,
+* written beside this deck by lahmon.loopbench.
+xota1 vdd_ota1 vss gate1p gate1n int1p int1n vcm1 ib1 trim4 trim3 trim2 trim1 trim0 pd pdb
++ sense1 sense_gate1 ota1_cut
 
 * LOOP BREAK AT OTA1'S GATES
 * Series sources carry the voltage injection and the shunt sources the current injection,
-* differential or common-mode by their phases. The CMFB runs hold the gates with 1 F behind
-* 1 GH, so Ci1 keeps its real load while the path from the sum nodes into the pair's tail is
-* open. The common-mode injection runs measure that path alone, with the CMFB working. Its
-* gain must stay well below 1, and then the two loops together are as stable as the CMFB loop.
-vbreakp gate1n hold1n dc 0 ac 1
-vbreakn gate1p hold1p dc 0 ac 1 180
+* differential or common-mode by their phases. The common-mode runs measure the loop through
+* Ci1, the summing nodes and the pair's tail with the CMFB working.
+vbreakp gate1n sump dc 0 ac 1
+vbreakn gate1p sumn dc 0 ac 1 180
 ibreakp 0 gate1n dc 0 ac 0
 ibreakn 0 gate1p dc 0 ac 0 180
-lholdp hold1n sump 1p
-lholdn hold1p sumn 1p
-choldp hold1n 0 1f
-choldn hold1p 0 1f
+
+* CMFB BREAK AT THE SENSE DEVICE'S GATE
+* With the gates on the summing nodes, the loop through Ci1 and the tail stays closed inside
+* the CMFB loop. That loop is positive, so the CMFB loop's phase rises by 360 deg below unity.
+vsense sense_gate1 sense1 dc 0 ac 0
+isense 0 sense_gate1 dc 0 ac 0
 
 * Ci1 has no DC path, so the integrator is closed at DC only, through 1 GH from a source that
 * follows the differential output. The sum nodes' CM stays at vcm, as Rin1 holds it in the
@@ -79,10 +82,6 @@ eclose1p close1p 0 vol='{vcm} + (v(int1p) - v(int1n)) / 2'
 eclose1n close1n 0 vol='{vcm} - (v(int1p) - v(int1n)) / 2'
 lclose1p close1p sump 1e9
 lclose1n close1n sumn 1e9
-
-* CM current into the outputs, the CM runs' second excitation
-ioutp 0 int1p dc 0 ac 0
-ioutn 0 int1n dc 0 ac 0
 
 * INTEGRATOR 2
 * Wire loads as in integ2. With clk high the comparator's pair conducts, its larger input load.
@@ -133,23 +132,13 @@ ac dec 20 1 1g
 alter ibreakp acmag=0
 alter ibreakn acmag=0
 
-* CMFB LOOP, VCM AND OUTPUT CM CURRENT, GATES HELD
-alter lholdp=1e9
-alter lholdn=1e9
-alter choldp=1
-alter choldn=1
-alter vcmstep acmag=1
+* CMFB LOOP, VOLTAGE AND CURRENT INJECTION
+alter vsense acmag=1
 ac dec 20 1 1g
-alter vcmstep acmag=0
-alter ioutp acmag=1
-alter ioutn acmag=1
+alter vsense acmag=0
+alter isense acmag=1
 ac dec 20 1 1g
-alter ioutp acmag=0
-alter ioutn acmag=0
-alter lholdp=1p
-alter lholdn=1p
-alter choldp=1f
-alter choldn=1f
+alter isense acmag=0
 
 * INPUT CM LOOP THROUGH CI1, CMFB ACTIVE
 alter vbreakn acphase=0
@@ -167,13 +156,11 @@ let dm_v = (ac1.v(gate1n) - ac1.v(gate1p)) / 2
 let dm_i = (ac2.i(vbreakp) - ac2.i(vbreakn)) / 2
 let ota_in = ac1.v(gate1p) - ac1.v(gate1n)
 let ota_out = ac1.v(int1p) - ac1.v(int1n)
-let cm_a_sense = ac3.v(xota1.cm_sense)
-let cm_a_error = ac3.v(xota1.cm_error)
-let cm_b_sense = ac4.v(xota1.cm_sense)
-let cm_b_error = ac4.v(xota1.cm_error)
+let sense_v = ac3.v(sense_gate1)
+let sense_i = ac4.i(vsense)
 let cm_v = (ac5.v(gate1n) + ac5.v(gate1p)) / 2
 let cm_i = (ac6.i(vbreakp) + ac6.i(vbreakn)) / 2
-wrdata loopgain.txt dm_v dm_i ota_in ota_out cm_a_sense cm_a_error cm_b_sense cm_b_error cm_v cm_i
+wrdata loopgain.txt dm_v dm_i ota_in ota_out sense_v sense_i cm_v cm_i
 
 * CM STEP
 * 1 GH stalls the transient's timestep control; 10 kH is just as open within 8 us.

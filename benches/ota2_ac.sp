@@ -14,7 +14,7 @@ rota1 vdd ib1 10meg
 iota2 vdd ib2 {bias_current}
 rota2 vdd ib2 10meg
 
-* The CM runs drive OTA2's vcm pin alone; the step checks that the whole CM system settles.
+* The step on OTA2's vcm pin alone checks that the whole CM system settles.
 vcmfix cm1src 0 {vcm}
 rcm1 cm1src vcm1 1k
 vcmstep cm2src 0 dc {vcm} ac 0 pulse({vcm} {vcm+0.02} 1u 10n 10n 1 2)
@@ -71,26 +71,24 @@ lclose1n close1n sumn 1e9
 x2rc int1p int1n dac2p dac2n sum2p sum2n int2p int2n vss int2_rc
 x2wires int2p int2n sum2p sum2n dac2p dac2n vss integ2_wires
 xdac2 vdd vss vrefp vrefn dac2p dac2n up upb dn dnb rz rzb dac_sw
-xota2 vdd_ota2 vss gate2p gate2n int2p int2n vcm2 ib2 pd pdb ota2
+* ota2_cut is the corner's ota2 with the gate of its CM sense device on a port of its own,
+* written beside this deck by lahmon.loopbench.
+xota2 vdd_ota2 vss gate2p gate2n int2p int2n vcm2 ib2 pd pdb sense2 sense_gate2 ota2_cut
 
 * LOOP BREAK AT OTA2'S GATES
 * Series sources carry the voltage injection and the shunt sources the current injection,
-* differential or common-mode by their phases. The CMFB runs hold the gates with 1 F behind
-* 1 GH, so Ci2 keeps its real load while the path from the sum nodes into the pair's tail is
-* open. The common-mode injection runs measure that path alone, with the CMFB working. Its
-* gain must stay well below 1, and then the two loops together are as stable as the CMFB loop.
-vbreakp gate2n hold2n dc 0 ac 1
-vbreakn gate2p hold2p dc 0 ac 1 180
+* differential or common-mode by their phases. The common-mode runs measure the loop through
+* Ci2, the summing nodes and the pair's tail with the CMFB working.
+vbreakp gate2n sum2p dc 0 ac 1
+vbreakn gate2p sum2n dc 0 ac 1 180
 ibreakp 0 gate2n dc 0 ac 0
 ibreakn 0 gate2p dc 0 ac 0 180
-lholdp hold2n sum2p 1p
-lholdn hold2p sum2n 1p
-choldp hold2n 0 1f
-choldn hold2p 0 1f
 
-* CM current into the outputs, the CM runs' second excitation
-ioutp 0 int2p dc 0 ac 0
-ioutn 0 int2n dc 0 ac 0
+* CMFB BREAK AT THE SENSE DEVICE'S GATE
+* With the gates on the summing nodes, the loop through Ci2 and the tail stays closed inside
+* the CMFB loop. That loop is positive, so the CMFB loop's phase rises by 360 deg below unity.
+vsense sense_gate2 sense2 dc 0 ac 0
+isense 0 sense_gate2 dc 0 ac 0
 
 * DC closure as for integrator 1
 eclose2p close2p 0 vol='{vcm} + (v(int2p) - v(int2n)) / 2'
@@ -134,23 +132,13 @@ ac dec 20 1 1g
 alter ibreakp acmag=0
 alter ibreakn acmag=0
 
-* CMFB LOOP, VCM AND OUTPUT CM CURRENT, GATES HELD
-alter lholdp=1e9
-alter lholdn=1e9
-alter choldp=1
-alter choldn=1
-alter vcmstep acmag=1
+* CMFB LOOP, VOLTAGE AND CURRENT INJECTION
+alter vsense acmag=1
 ac dec 20 1 1g
-alter vcmstep acmag=0
-alter ioutp acmag=1
-alter ioutn acmag=1
+alter vsense acmag=0
+alter isense acmag=1
 ac dec 20 1 1g
-alter ioutp acmag=0
-alter ioutn acmag=0
-alter lholdp=1p
-alter lholdn=1p
-alter choldp=1f
-alter choldn=1f
+alter isense acmag=0
 
 * INPUT CM LOOP THROUGH CI2, CMFB ACTIVE
 alter vbreakn acphase=0
@@ -168,13 +156,11 @@ let dm_v = (ac1.v(gate2n) - ac1.v(gate2p)) / 2
 let dm_i = (ac2.i(vbreakp) - ac2.i(vbreakn)) / 2
 let ota_in = ac1.v(gate2p) - ac1.v(gate2n)
 let ota_out = ac1.v(int2p) - ac1.v(int2n)
-let cm_a_sense = ac3.v(xota2.cm_sense)
-let cm_a_error = ac3.v(xota2.cm_error)
-let cm_b_sense = ac4.v(xota2.cm_sense)
-let cm_b_error = ac4.v(xota2.cm_error)
+let sense_v = ac3.v(sense_gate2)
+let sense_i = ac4.i(vsense)
 let cm_v = (ac5.v(gate2n) + ac5.v(gate2p)) / 2
 let cm_i = (ac6.i(vbreakp) + ac6.i(vbreakn)) / 2
-wrdata loopgain.txt dm_v dm_i ota_in ota_out cm_a_sense cm_a_error cm_b_sense cm_b_error cm_v cm_i
+wrdata loopgain.txt dm_v dm_i ota_in ota_out sense_v sense_i cm_v cm_i
 
 * CM STEP
 * 1 GH stalls the transient's timestep control; 10 kH is just as open within 8 us.

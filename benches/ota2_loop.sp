@@ -9,7 +9,7 @@ vground vss 0 0
 iota2 vdd ibias {bias_current}
 rota2 vdd ibias 10meg
 
-* The CM runs drive OTA2's vcm pin alone; the step checks that the whole CM system settles.
+* The step on OTA2's vcm pin alone checks that the whole CM system settles.
 vcmstep cmsrc 0 dc {vcm} ac 0 pulse({vcm} {vcm+0.02} 1u 10n 10n 1 2)
 rcm cmsrc vcm 1k
 
@@ -30,27 +30,25 @@ rrz dacp dacn 2.5k
 * simulated on the comparator's schematic at tt with clk high, where its pair conducts.
 xrc int1p int1n dacp dacn sump sumn outp outn vss int2_rc
 xwires outp outn sump sumn dacp dacn vss integ2_wires
-xota vdd vss gatep gaten outp outn vcm ibias pd pdb ota2
+* ota2_cut is the corner's ota2 with the gate of its CM sense device on a port of its own,
+* written beside this deck by lahmon.loopbench.
+xota vdd vss gatep gaten outp outn vcm ibias pd pdb sense sense_gate ota2_cut
 ccompp outp vss 50f
 ccompn outn vss 50f
 
 * LOOP BREAK AT OTA2'S GATES
 * Series sources carry the voltage injection and the shunt sources the current injection,
-* differential or common-mode by their phases. The CMFB runs hold the gates with 1 F behind
-* 1 GH, so Ci2 keeps its real load while the path from the sum nodes into the pair's tail is
-* open.
-vbreakp gaten holdn dc 0 ac 1
-vbreakn gatep holdp dc 0 ac 1 180
+* differential or common-mode by their phases.
+vbreakp gaten sump dc 0 ac 1
+vbreakn gatep sumn dc 0 ac 1 180
 ibreakp 0 gaten dc 0 ac 0
 ibreakn 0 gatep dc 0 ac 0 180
-lholdp holdn sump 1p
-lholdn holdp sumn 1p
-choldp holdn 0 1f
-choldn holdp 0 1f
 
-* CM current into the outputs, the CM runs' second excitation
-ioutp 0 outp dc 0 ac 0
-ioutn 0 outn dc 0 ac 0
+* CMFB BREAK AT THE SENSE DEVICE'S GATE
+* With the gates on the summing nodes, the loop through Ci2 and the tail stays closed inside
+* the CMFB loop. That loop is positive, so the CMFB loop's phase rises by 360 deg below unity.
+vsense sense_gate sense dc 0 ac 0
+isense 0 sense_gate dc 0 ac 0
 
 * The integrator has no DC path through Ci2, so it is closed at DC only, through 1 GH from a
 * source that follows its differential output. The sum nodes' CM stays at vcm, as Rin2 holds it.
@@ -74,23 +72,13 @@ ac dec 20 1 1g
 alter ibreakp acmag=0
 alter ibreakn acmag=0
 
-* CMFB LOOP, VCM AND OUTPUT CM CURRENT, GATES HELD
-alter lholdp=1e9
-alter lholdn=1e9
-alter choldp=1
-alter choldn=1
-alter vcmstep acmag=1
+* CMFB LOOP, VOLTAGE AND CURRENT INJECTION
+alter vsense acmag=1
 ac dec 20 1 1g
-alter vcmstep acmag=0
-alter ioutp acmag=1
-alter ioutn acmag=1
+alter vsense acmag=0
+alter isense acmag=1
 ac dec 20 1 1g
-alter ioutp acmag=0
-alter ioutn acmag=0
-alter lholdp=1p
-alter lholdn=1p
-alter choldp=1f
-alter choldn=1f
+alter isense acmag=0
 
 * INPUT CM LOOP THROUGH CI2, CMFB ACTIVE
 alter vbreakn acphase=0
@@ -108,13 +96,11 @@ let dm_v = (ac1.v(gaten) - ac1.v(gatep)) / 2
 let dm_i = (ac2.i(vbreakp) - ac2.i(vbreakn)) / 2
 let ota_in = ac1.v(gatep) - ac1.v(gaten)
 let ota_out = ac1.v(outp) - ac1.v(outn)
-let cm_a_sense = ac3.v(xota.cm_sense)
-let cm_a_error = ac3.v(xota.cm_error)
-let cm_b_sense = ac4.v(xota.cm_sense)
-let cm_b_error = ac4.v(xota.cm_error)
+let sense_v = ac3.v(sense_gate)
+let sense_i = ac4.i(vsense)
 let cm_v = (ac5.v(gaten) + ac5.v(gatep)) / 2
 let cm_i = (ac6.i(vbreakp) + ac6.i(vbreakn)) / 2
-wrdata loopgain.txt dm_v dm_i ota_in ota_out cm_a_sense cm_a_error cm_b_sense cm_b_error cm_v cm_i
+wrdata loopgain.txt dm_v dm_i ota_in ota_out sense_v sense_i cm_v cm_i
 
 * CM STEP
 * 1 GH stalls the transient's timestep control; 10 kH is just as open within 8 us.

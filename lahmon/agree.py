@@ -50,11 +50,15 @@ def inline_includes(text, root=ROOT, seen=()):
     return "\n".join(lines) + "\n"
 
 
+def with_lines(deck, lines, root=ROOT):
+    """The deck with lines (the corner's models and cells, parameters) after its title line and
+    its relative includes inlined, for a run outside signoff's own."""
+    title, _, body = Path(deck).read_text().partition("\n")
+    return "\n".join([title, *lines, inline_includes(body, root)])
+
+
 def modulator_deck(header, netlist, vin_fs, deck=DECK, root=ROOT):
-    """The whole-modulator deck with the corner's models and cells, for a run outside signoff's own."""
-    title, _, body = deck.read_text().partition("\n")
-    body = inline_includes(body, root)
-    return f"{title}\n.include {header}\n.include {netlist}\n.param vin_fs={vin_fs!r}\n{body}"
+    return with_lines(deck, [f".include {header}", f".include {netlist}", f".param vin_fs={vin_fs!r}"], root)
 
 
 # COMPARISON

@@ -1,7 +1,5 @@
 """Gain, unity-gain frequency and phase margins of an OTA in its integrator."""
 
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -9,11 +7,11 @@ import numpy as np
 from lahmon import wrdata
 
 TRACE = "loopgain.txt"
-COLUMNS = ("frequency", "dm_v", "dm_i", "ota_in", "ota_out",
-           "cm_a_sense", "cm_a_error", "cm_b_sense", "cm_b_error", "cm_v", "cm_i")
+COLUMNS = ("frequency", "dm_v", "dm_i", "ota_in", "ota_out", "sense_v", "sense_i", "cm_v", "cm_i")
 STEP = "cmstep.txt"
 STEP_COLUMNS = ("time", "cm_in", "cm_out")
 GAIN_FREQUENCY = 10.0  # Hz
+DC_SPAN = 45.0  # deg from the positive real axis at the lowest frequency, for a loop without an integrator
 
 SMALLEST_STEP = 1e-3  # V on vcm
 TRACKING = (0.8, 1.2)  # output CM move over vcm move
@@ -76,14 +74,24 @@ def unity_frequency(freq, gain):
 
 
 def phase_margin(freq, loop):
-    """Return 180 + the unwrapped phase at unity, the least over every crossing.
+    """Return 180 + the phase at unity, the least over every crossing.
 
-    The phase is unwrapped from the lowest frequency. A margin above 180 deg means a phase
-    lead at unity, which a negative-feedback loop never has, so it raises as a sign error.
+    The phase is unwrapped from the lowest frequency, where a loop without an integrator starts
+    within 45 deg of zero. Such a loop leads by more than 180 deg at unity when its open loop
+    holds a pair of right-half-plane poles, as the CM loop does with the positive loop through
+    Ci, the summing nodes and the tail closed inside it, and that margin is read 360 deg lower.
+    Any other lead raises as a sign error.
     """
-    margins = [180.0 + phase for _, phase in unity_crossings(freq, loop)]
-    if max(margins) > 180:
-        raise LoopError(f"phase margin {max(margins):.4g} deg: the loop gain has the wrong sign")
+    crossings = unity_crossings(freq, loop)
+    start = float(np.degrees(np.angle(np.asarray(loop, dtype=complex)[0])))
+    margins = []
+    for _, phase in crossings:
+        margin = 180.0 + phase
+        if margin > 180 and abs(start) <= DC_SPAN:
+            margin -= 360.0
+        if margin > 180:
+            raise LoopError(f"phase margin {margin:.4g} deg: the loop gain has the wrong sign")
+        margins.append(margin)
     return min(margins)
 
 
@@ -135,20 +143,6 @@ def double_injection(dm_v, dm_i):
     voltage = (1 - dm_v) / dm_v
     current = dm_i / (1 - dm_i)
     return (voltage * current - 1) / (voltage + current + 2)
-
-
-def cm_loop(a_sense, a_error, b_sense, b_error):
-    """Common-mode loop gain from an AC run on vcm (a) and one of CM current into the outputs (b).
-
-    The loop is cut at the error amplifier's output. Its gain from the sensed node, b_error /
-    b_sense, times the rest of the loop, a_sense / a_error, holds whatever the amplifier's
-    common-mode rejection.
-    """
-    arrays = [np.asarray(x, dtype=complex) for x in (a_sense, a_error, b_sense, b_error)]
-    if any(np.any(x == 0) for x in arrays):
-        raise LoopError("common-mode data hold an exact zero")
-    a_sense, a_error, b_sense, b_error = arrays
-    return -(b_error / b_sense) * (a_sense / a_error)
 
 
 def check_cm_step(time, cm_in, cm_out):
@@ -204,7 +198,7 @@ def figures(directory):
 
     ota = trace["ota_out"] / trace["ota_in"]
     loop = double_injection(trace["dm_v"], trace["dm_i"])
-    cm = cm_loop(trace["cm_a_sense"], trace["cm_a_error"], trace["cm_b_sense"], trace["cm_b_error"])
+    cm = double_injection(trace["sense_v"], trace["sense_i"])
     cm_input = double_injection(trace["cm_v"], trace["cm_i"])
     return {
         "gain_db": gain_db(freq, ota),
@@ -214,19 +208,3 @@ def figures(directory):
         "cm_pm_deg": worst_margin([(freq, cm)]),
         "cm_input_db": peak_db(freq, cm_input),
     }
-
-
-def main():
-    directory = os.environ.get("SIGNOFF_DIR")
-    if not directory:
-        sys.exit("loopgain: SIGNOFF_DIR is not set")
-    try:
-        values = figures(directory)
-    except (LoopError, wrdata.WrdataError) as error:
-        sys.exit(f"loopgain: {error}")
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-
-
-if __name__ == "__main__":
-    main()

@@ -22,6 +22,25 @@ def integrator_with_delay(unity_hz, margin_deg):
     return unity_hz / (1j * FREQ) * np.exp(-2j * np.pi * FREQ * delay)
 
 
+def loop_without_integrator(unity_hz, margin_deg, first_pole=1e3):
+    """Loop k / ((1 + s/p1)(1 + s/p2)), as a CM loop: unity at unity_hz with the given margin."""
+    second = unity_hz / np.tan(np.radians(180 - margin_deg) - np.arctan(unity_hz / first_pole))
+    gain = np.hypot(1, unity_hz / first_pole) * np.hypot(1, unity_hz / second)
+    s = 1j * FREQ
+    return gain / ((1 + s / first_pole) * (1 + s / second))
+
+
+def right_half_plane_pair(natural_hz, damping=0.5):
+    """All-pass with a pair of right-half-plane poles: gain 1, phase rising from 0 to 360 deg."""
+    x = FREQ / natural_hz
+    return (1 - x ** 2 + 2j * damping * x) / (1 - x ** 2 - 2j * damping * x)
+
+
+def pair_phase_deg(at_hz, natural_hz, damping=0.5):
+    x = at_hz / natural_hz
+    return 2 * np.degrees(np.arctan2(2 * damping * x, 1 - x ** 2))
+
+
 def write_wrdata(path, columns):
     names, rows = [], []
     for name, values in columns.items():
@@ -74,6 +93,25 @@ def test_wrong_sign_raises():
     s = 1j * FREQ
     with pytest.raises(LoopError, match="wrong sign"):
         loopgain.phase_margin(FREQ, -3000 / ((1 + s / 1e3) * (1 + s / 20e6)))
+
+
+def test_right_half_plane_pair_is_read_360_deg_lower():
+    loop = loop_without_integrator(1e6, 60) * right_half_plane_pair(2e3)
+    expected = 60 + pair_phase_deg(1e6, 2e3) - 360
+    assert 59 < expected < 60
+    assert loopgain.phase_margin(FREQ, loop) == pytest.approx(expected, abs=0.05)
+    assert loopgain.phase_margin(FREQ, loop_without_integrator(1e6, 60)) == pytest.approx(60, abs=0.05)
+
+
+def test_right_half_plane_pair_with_wrong_sign_raises():
+    with pytest.raises(LoopError, match="wrong sign"):
+        loopgain.phase_margin(FREQ, -loop_without_integrator(1e6, 60) * right_half_plane_pair(2e3))
+
+
+def test_lag_beyond_180_deg_without_integrator_stays_negative():
+    delay = np.radians(260) / 1e6
+    loop = loop_without_integrator(1e6, 60) * np.exp(-1j * FREQ * delay)
+    assert loopgain.phase_margin(FREQ, loop) == pytest.approx(-200, abs=0.5)
 
 
 def test_worst_of_two_loops_in_both_orders():
@@ -167,27 +205,9 @@ def test_double_injection_recovers_the_loaded_loop():
     assert not np.allclose(voltage_only, expected, rtol=0.05)
 
 
-def test_cm_loop_holds_with_finite_rejection():
-    s = 2j * np.pi * FREQ
-    a, b = 1.0, -0.97  # the error amplifier's gains from vcm and from the sensed node
-    k = -2e3 / ((1 + s / 1e3) * (1 + s / 30e6))
-    z = 1e5
-    # run a: vcm driven; run b: current into the outputs
-    a_error = a / (1 - b * k)
-    a_sense = k * a_error
-    b_sense = z / (1 - k * b)
-    b_error = b * b_sense
-    loop = loopgain.cm_loop(a_sense, a_error, b_sense, b_error)
-    assert np.allclose(loop, -b * k, rtol=1e-9)
-    naive = a_sense / (1 - a_sense)
-    assert abs(naive[0] - loop[0]) > 0.5 * abs(loop[0])
-
-
 def test_zero_in_injection_data_raises():
     with pytest.raises(LoopError):
         loopgain.double_injection(np.zeros(3), np.zeros(3))
-    with pytest.raises(LoopError):
-        loopgain.cm_loop(np.ones(3), np.zeros(3), np.ones(3), np.ones(3))
 
 
 # COMMON-MODE STEP
@@ -232,18 +252,17 @@ def bench_files(directory, loop_margin=60, cm_margin=70):
     dm_v = 1 / (1 + gain + ratio)
     dm_i = (1 + gain) / (1 + gain + ratio)
 
-    # error amplifier gain 1 from the sensed node, so the rest of the loop is -cm
-    cm = integrator_with_pole(1e6, cm_margin)
-    a_error = np.full(FREQ.shape, 0.5 + 0.1j)
-    sense = np.full(FREQ.shape, 2.0 + 0j)
+    # the CMFB loop at the sense gate, with the right-half-plane pair of the loop through Ci
+    cm = loop_without_integrator(1e6, cm_margin) * right_half_plane_pair(2e3)
+    cm_gain = cm * (1 + ratio)
 
-    # the input CM loop, 0.05 through Ci and the tail, at the same break
-    cm_gain = 0.05 * (1 + ratio)
+    # the input CM loop, 0.05 through Ci and the tail, at the gates
+    input_gain = 0.05 * (1 + ratio)
     write_wrdata(directory / loopgain.TRACE, {
         "frequency": FREQ, "dm_v": dm_v, "dm_i": dm_i,
         "ota_in": np.full(FREQ.shape, 1e-3 + 0j), "ota_out": 1e-3 * forward,
-        "cm_a_sense": -cm * a_error, "cm_a_error": a_error, "cm_b_sense": sense, "cm_b_error": sense,
-        "cm_v": 1 / (1 + cm_gain + ratio), "cm_i": (1 + cm_gain) / (1 + cm_gain + ratio),
+        "sense_v": 1 / (1 + cm_gain + ratio), "sense_i": (1 + cm_gain) / (1 + cm_gain + ratio),
+        "cm_v": 1 / (1 + input_gain + ratio), "cm_i": (1 + input_gain) / (1 + input_gain + ratio),
     })
     response = 0.903 + 0.02 * (STEP_TIME >= 1e-6) * (1 - np.exp(-(STEP_TIME - 1e-6) / 0.3e-6))
     write_wrdata(directory / loopgain.STEP, {"time": STEP_TIME, "cm_in": STEP_IN, "cm_out": response})
@@ -255,21 +274,11 @@ def test_figures_from_files(tmp_path):
     assert values["gain_db"] == pytest.approx(20 * np.log10(3000), abs=0.01)
     assert values["ugbw_mhz"] == pytest.approx(3000 * 6e3 / 1e6, rel=0.01)
     assert values["pm_deg"] == pytest.approx(60 - 360 * 15e6 * 2e-9, abs=0.5)
-    assert values["cm_pm_deg"] == pytest.approx(70, abs=0.5)
+    assert values["cm_pm_deg"] == pytest.approx(70 + pair_phase_deg(1e6, 2e3) - 360, abs=0.05)
     assert values["cm_input_db"] == pytest.approx(20 * np.log10(0.05), abs=0.01)
     loop = integrator_with_pole(15e6, 60) * np.exp(-2j * np.pi * FREQ * 2e-9)
     assert values["gm_db"] == pytest.approx(loopgain.gain_margin(FREQ, loop), abs=0.01)
     assert 5 < values["gm_db"] < 40
-
-
-def test_main_prints_figures(tmp_path, monkeypatch, capsys):
-    bench_files(tmp_path, loop_margin=50)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    loopgain.main()
-    lines = capsys.readouterr().out.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == [
-        "gain_db", "ugbw_mhz", "pm_deg", "gm_db", "cm_pm_deg", "cm_input_db"]
-    assert float(lines[2].split(" = ")[1]) == pytest.approx(50 - 360 * 15e6 * 2e-9, abs=0.5)
 
 
 def test_missing_files_raise(tmp_path):
@@ -311,18 +320,7 @@ def test_missing_column_raises(tmp_path):
     bench_files(tmp_path)
     trace = tmp_path / loopgain.TRACE
     lines = trace.read_text().splitlines()
-    lines[0] = lines[0].replace("cm_b_error", "cm_c_error")
+    lines[0] = lines[0].replace("sense_i", "sense_x")
     trace.write_text("\n".join(lines) + "\n")
-    with pytest.raises(LoopError, match="no column cm_b_error"):
+    with pytest.raises(LoopError, match="no column sense_i"):
         loopgain.figures(tmp_path)
-
-
-def test_main_exits_nonzero(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(SystemExit) as exit_info:
-        loopgain.main()
-    assert exit_info.value.code not in (0, None)
-    monkeypatch.delenv("SIGNOFF_DIR")
-    with pytest.raises(SystemExit) as exit_info:
-        loopgain.main()
-    assert exit_info.value.code not in (0, None)
