@@ -55,7 +55,7 @@ set rb_l 124.28        ;# RB1_*, RB2_*, res_high_po_0p35
 set rb_units 4
 set rs_l 174.06        ;# RS1_*, RS2_*, res_high_po_0p69
 set rs_units 6
-set re_l 99.27         ;# RE_*, res_high_po_0p35
+set re_l 149.79        ;# RE_*, res_high_po_0p35
 set re_units 4
 
 # SPACING
