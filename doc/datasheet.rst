@@ -119,11 +119,11 @@ with every other block row met at both.
 Power-down and overload
 -----------------------
 
-In the CI run of commit 1d28119, with every leaf extracted: with pd high, every bias current is off
+In the CI run of commit 5bd0410, with every leaf extracted: with pd high, every bias current is off
 and the DACs rest in their return-to-zero state, so the current from vdd, vrefp and vrefn together
 is leakage, at most 0.35 µA (ff, 85 °C, 1.98 V) with the clock running at 2 MHz. vcm rises to vrefp, the integrators' outputs are held at vss and dout is low.
 After pd falls, both integrators' output common modes settle within 10 mV in 4.4 µs at most (ss,
--40 °C), and the ones density of the 256 clocks after 32 that follow is within 0.31 %FS at 0.3 FS.
+-40 °C), and the ones density of the 256 clocks after 32 that follow is within 0.47 %FS at 0.3 FS.
 
 An input beyond full scale does not upset the loop. After +1.25 FS for 64 clocks and -1.25 FS for 64
 clocks, both integrators are back within ±0.5 V differential 37 clocks at most after the input
@@ -135,7 +135,7 @@ Supply rejection
 
 The supply ripple referred to the input is at least 100 dB below the ripple at 1 kHz at every corner
 with the drawn first integrator, and at least 88.2 dB over 30 mismatch samples at tt (rows psrr and
-psrr_mismatch, CI run of commit 1d28119). A 10 mV ripple at 1 kHz therefore stays more than 120 dB
+psrr_mismatch, CI run of commit 5bd0410). A 10 mV ripple at 1 kHz therefore stays more than 120 dB
 below full scale. The rejection falls by 20 dB a decade, as the first integrator's gain does, and is
 86.8 dB at the band edge, 7.8125 kHz, at tt (``make psrr-curve`` at commit eab7f9b, before comp and
 rzlogic were drawn; the curve's integrator 1 is drawn in both):
@@ -152,7 +152,9 @@ the corners and their DC inputs, typ at tt. The last column says where each figu
 loop model, fed by block simulations at the same corner, or the transistors. In every transistor run
 all eight leaves are their extracted layouts, with the wiring between them from the drawn macro's
 extraction, and the row macro_density runs the whole extracted macro. The offset rows give
-|mean| + 3σ of 30 mismatch samples as the bounds mean - 3σ and mean + 3σ. The logic rows come from
+|mean| + 3σ of 30 mismatch samples as the bounds mean - 3σ and mean + 3σ. Each OTA's common-mode
+loop phase margin is read with its integrator whole, the CMFB loop cut at the gate of its sense
+device and the OTA's gates on the summing nodes. The logic rows come from
 Icarus and the OpenROAD flow, not from a corner. The noise figures inside the model are estimates from
 .noise, because ngspice's devices are silent in transient.
 

@@ -429,8 +429,9 @@ build/netlist/lahmon_macro.spice, joins the leaves' netlists with spice/integ1.s
 spice/integ2.spice and spice/lahmon.spice, which hold connectivity alone (review case X4). Its bench
 macro_dc (benches/macro_dc.sp) runs the extracted macro, with its parallel fingers merged, from the
 supply ramp at 0.3 FS through mod_dc's 288 clocks, and holds the ones-density error of the 256 clocks
-after 32 to 2 %FS (the locked row macro_density); it read -0.31 %FS (166 ones) at every corner in the
-CI run of commit 1d28119. The planted fault dac2_crossed_like_dac1 draws DAC2
+after 32 to 2 %FS (the locked row macro_density); it read +0.47 %FS (167 ones) at tt and ss_cold and
+-0.31 %FS (166 ones) at ss_hot and ff_hot in the CI run of commit 5bd0410, one count apart, as a
+256-clock count of a chaotic loop resolves no finer. The planted fault dac2_crossed_like_dac1 draws DAC2
 crossed as DAC1 is, as if its row had been copied with DAC1's nets; LVS finds int2_rc's summing nodes
 wired otherwise.
 
@@ -497,18 +498,18 @@ Run time
 --------
 
 CI runs on machines of as few as 2 cores and stops at 120 minutes, so .ci/run must stay within 220
-core-minutes (user plus sys). The clean-clone run of commit 1d28119 took 28.5 minutes on 8 cores and
-191 core-minutes (188.3 user, 2.4 sys; README, Results). The clean-clone run of commit 356af54, on
-another machine of 8 cores, took 18.7 minutes and 124 core-minutes (122.2 user, 2.0 sys) for the
-same rows and values, 35 % less core time; the budget is held against the slower of the two runs. The tables below are ``make runtime``
-(lahmon/runtime.py) on that run's build/signoff: each check's wall time from signoff's reports, and
-each bench run's time from its folder's files. A bench run takes one thread, so its time is close to
-its core time, a little more where every core was busy, which is why the runs add up to 199 minutes
-against the 191 that ``time`` measured for the whole. The faults check reruns its rows in a copy, so
-it has no run folders here; lahmon's four faults took 5.8 minutes of wall time, most of it the
-rdac2_unit_doubled fault's model bench at four corners (about 20 core-minutes). The unit tests took
-5.8 minutes of one core beside the configurations, and the netlists, layouts and merged extractions
-about 1.5 minutes before them.
+core-minutes (user plus sys). The clean-clone run of commit 5bd0410 took 21.5 minutes on 8 cores and
+143 core-minutes (141.5 user, 1.8 sys; README, Results). The slowest clean-clone run so far, of
+commit 1d28119 on another machine of 8 cores, took 28.5 minutes and 191 core-minutes for the same
+rows, and the budget is held against that one. The tables below are ``make runtime``
+(lahmon/runtime.py) on the build/signoff of the run of 5bd0410: each check's wall time from
+signoff's reports, and each bench run's time from its folder's files. A bench run takes one thread,
+so its time is close to its core time, a little more where every core was busy, which is why the runs
+add up to 148 minutes against the 143 that ``time`` measured for the whole. The faults check reruns
+its rows in a copy, so it has no run folders here; lahmon's four faults took 4.2 minutes of wall
+time, most of it the rdac2_unit_doubled fault's model bench at four corners. The unit tests took 4.2
+minutes of one core beside the configurations. The netlists, layouts and merged extractions before
+them were not timed apart.
 
 .. include:: runtime.rst
 
@@ -516,7 +517,7 @@ Where the time went and what was done about it (review case Z3):
 
 - Every drawn cell with parallel fingers is simulated from Magic's extraction with the fingers merged
   into one kit instance (Layout), which roughly halved each whole-modulator run.
-- The whole-modulator transients (mod_dc, mod_overload, agree, macro_dc, mod_sine) take 120 of the 199
+- The whole-modulator transients (mod_dc, mod_overload, agree, macro_dc, mod_sine) take 88 of the 148
   bench minutes.
   They run the rows' full lengths; their time step and saved nodes are those of the first cut.
 - One run a corner serves the power-down rows, the wake-up and the model's agreement, and the pulse
@@ -524,7 +525,7 @@ Where the time went and what was done about it (review case Z3):
 - rz_standard_vt and rzlogic_clock_ungated rerun only the dac_sw and rzlogic benches (2 to 4
   core-minutes each). rdac2_unit_doubled reruns the model bench at every corner for its row sndr,
   which it is held to by review case Y5; LVS of int2_rc would catch the same drawing in seconds.
-- The 220 core-minutes leave 29 for the next work; the decimator's flow and its behavioural view will
+- The 220 core-minutes leave 29 for the next work against the slowest run; the decimator's flow and its behavioural view will
   need part of that, so the next saving is the whole-modulator transients' time step.
 
 Loop model
@@ -794,12 +795,13 @@ a millivolt in a few clocks. The agree bench measures it on transistors after th
 The row pulse_response holds the worst difference over the eight edges after the pulse, on int1 and
 int2, to 2 mV. At tt the transistors read 0.111, 0.119, 0.119 V on int1 and -0.122, -0.185, -0.237 V on
 int2 (the model within 0.5 mV), and the model without its DAC delays moves int2's first sample by
-4.4 mV, so the row would catch a model that left them out. In the CI run of commit 1d28119, with
-every leaf drawn, the worst difference was 0.55 mV at tt, 0.42 mV at ss_cold, 0.47 mV at ss_hot and
-1.95 mV at ff_hot, met at ff_hot by 0.05 mV. At every corner int1's plateau after the pulse reads
-about 0.2 % above the model's (151.42 mV against 151.10 mV at ff_hot, 119.60 mV against 119.39 mV at
-tt), and int2, which integrates it, steps 0.4 % more a clock than the model at ff_hot and 0.1 % at tt,
-so int2's difference grows to 1.8 mV by the eighth clock at ff_hot.
+4.4 mV, so the row would catch a model that left them out. In the CI run of commit 5bd0410, with
+every leaf drawn, the worst difference was 0.85 mV at tt, 0.71 mV at ss_cold, 0.32 mV at ss_hot and
+1.52 mV at ff_hot. In the CI run of commit 1d28119, before OTA1's RE was raised, it was 0.55 mV,
+0.42 mV, 0.47 mV and 1.95 mV, met at ff_hot by 0.05 mV, and at every corner int1's plateau after
+the pulse read about 0.2 % above the model's (151.42 mV against 151.10 mV at ff_hot, 119.60 mV against 119.39 mV at
+tt), and int2, which integrates it, stepped 0.4 % more a clock than the model at ff_hot and 0.1 % at
+tt, so int2's difference grew to 1.8 mV by the eighth clock at ff_hot.
 
 The cause was then looked for in the agree bench's run folders of the CI run of commit 356af54, at
 ff_hot unless named, with ngspice on the saved decks and the loop model changed outside the project.
@@ -833,8 +835,8 @@ ff_hot. The rest of int2's difference lies on its last samples, where the flippe
 model does not. At ss_hot (0.62 V at most) and ss_cold (0.78 V) the last step stays within 0.4 mV of
 the model.
 This mend is not in the model yet. With it the row would miss at tt by its last sample unless the
-pattern first keeps int2 within its swing, so both go in together. Until then the row's margin at
-ff_hot stays small, and the model runs OTA1 29 % slower than the circuit, with no summing-node load.
+pattern first keeps int2 within its swing, so both go in together. Until then the row keeps 0.48 mV
+of margin at ff_hot (CI run of commit 5bd0410), and the model runs OTA1 29 % slower than the circuit, with no summing-node load.
 The long records stay outside CI (Long record on transistors).
 
 gm choice

@@ -91,12 +91,25 @@ Loop-gain testbenches
   closed the common-mode loop through the outputs, which gave a dead state with the pair off at the ss
   corners. The DC closure now acts on the differential output only.
 - **Opened CM loop is not minimum phase.** With the CMFB cut, the loop through Ci, the summing nodes
-  and the tail has a gain near 6, so grounding the summing nodes hid it. The CMFB loop is now measured
-  with the OTA's gates held, and the loop through Ci is measured with the CMFB working (cm_input_db,
-  held below -10 dB).
+  and the tail is positive with a gain near 6, so grounding the summing nodes hid it. Closed inside the
+  cut CMFB loop, it gives that loop's open loop a pair of right-half-plane poles, and the phase rises
+  by 360° below unity. lahmon.loopgain reads such a lead 360° lower for a loop that starts within 45°
+  of zero. The loop through Ci is also measured alone with the CMFB working (cm_input_db, held below
+  -10 dB).
 - **CMFB loop gain changed sign at low frequency.** Reading the loop as v(cm_sense)/(v(vcm) -
   v(cm_sense)) assumes an error amplifier that sees only the difference, and its common-mode rejection
-  is smaller than the loop gain. The loop is now cut at the error amplifier's output with two runs.
+  is smaller than the loop gain. The loop is now cut at the sense device's gate, in a copy of the
+  corner's OTA that lahmon.loopbench writes beside the deck, with a voltage and a current run there.
+- **CM margin read with the gates held.** The CMFB runs held the OTA's gates at AC ground, which
+  opened the loop through Ci, the summing nodes and the tail, and the bench comment took the two loops
+  together to be as stable as the CMFB loop. In the integrator that loop is closed and costs about 9°
+  at the CMFB crossing. Cut at the sense gate at ff_hot, OTA1 read 53.3° with the gates held and
+  44.0° with them on the summing nodes (commit be7992c), against the 45° of ota1_cm_pm, where the
+  bench had printed 56.6°. The benches now keep the gates on the summing nodes. OTA1's RE went from
+  400 kΩ to 600 kΩ, which moves the crossing at ff_hot from 1.63 MHz to 1.22 MHz and gives 53.3°
+  (commit 5bd0410). In copies of the extracted cell at ff_hot, RE at 1.25 and 2 times read 49.3° and
+  58.7°, CS1 and CS2 at 10 µm a side 50.0°, and the tail devices at L = 2 µm 38.3°, because
+  cm_gate's pole fell. OTA2 reads 59.2° at ff_hot with its gates free and is unchanged.
 - **Voltage injection alone read 35° too high.** The OTA's gate capacitance is comparable to the
   summing node's impedance near the crossover, so the differential loop uses double injection (voltage
   and current).

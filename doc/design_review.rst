@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, and a second set of cases was raised on the plan and
 the specification later. Each row gives the failing case, its severity, the fix (or the reason for none)
 and the test or run that covers it. The state column gives the figures of the last `signoff run` named in the README (the CI run of
-commit 1d28119) unless it names another run.
+commit 5bd0410) unless it names another run.
 
 .. list-table::
    :header-rows: 1
@@ -37,7 +37,7 @@ commit 1d28119) unless it names another run.
      - blocks rows
      - lvt rz gate sized to 10 kohm or less at 0.9 V at ss_cold.
      - dac_sw bench (rz_ohm, charge_err_pct), mod_dc at +-0.5 FS at ss_cold
-     - met: rz 2.42 kohm at ss_cold on the drawn dac_sw, charge within 0.07 %, mod_dc at ±0.5 FS at ss_cold within one count; the planted fault rz_standard_vt, now in the drawing, is caught
+     - met: rz 2.42 kohm at ss_cold on the drawn dac_sw, charge within 0.16 %, mod_dc at ±0.5 FS at ss_cold within one count; the planted fault rz_standard_vt, now in the drawing, is caught
    * - R4
      - With a1 = 0.25 and c1 = 0.5 int1 peaks near 1 V and int2 at 2.2 V to 2.5 V at ff_hot.
      - degrades margin
@@ -45,7 +45,7 @@ commit 1d28119) unless it names another run.
      - mod_dc prints int1_peak_v and int2_peak_v at every corner, and the model bench prints both
        peaks at -6 dBFS at every corner
      - met: at -6 dBFS the model's int1 peaks at 0.49 V and int2 at 0.59 V at worst (ff_hot, commit
-       12e2763); at ±0.5 FS DC on transistors int1 peaks at 0.51 V and int2 at 0.60 V (ff_hot); mod_sine
+       12e2763); at ±0.5 FS DC on transistors int1 peaks at 0.44 V and int2 at 0.47 V (ff_hot); mod_sine
        was not run at the ff_hot crossing, where the model's peaks stand in
    * - R5
      - Keeping trim bits by sign leaves a one-sided residual, and the step drifts up to 22 % over
@@ -234,9 +234,8 @@ commit 1d28119) unless it names another run.
        model's agreement; both overload signs in one run; the comparator decks step at up to 2 ns; the
        agreement bench skips the noise decks and swing sweeps.
      - the core-minutes of the CI run that the README names
-     - met: 191 core-minutes (CI run of 1d28119 alone on the machine) with every leaf and the macro
-       extracted, 124 in the run of 356af54 on another machine; 216 in the run of 6241e31
-       before the merged extraction
+     - met: 143 core-minutes with every leaf and the macro extracted; 191 in the run of 1d28119
+       alone on another machine, 216 in the run of 6241e31 before the merged extraction
    * - Y1
      - The model bench passed its block figures to the loop without the check that the loop command
        applies, and a hysteresis within its resolution read as negative.
@@ -294,8 +293,8 @@ commit 1d28119) unless it names another run.
        start, transistors against the loop model with the corner's block figures, over 8 clocks.
      - pulse_response at every corner (agree bench); leaving the DAC delays out of the model moves
        int2's first sample by 4.4 mV at tt against the 2 mV row
-     - met: 0.55, 0.42, 0.47 and 1.95 mV at tt, ss_cold, ss_hot and ff_hot against 2 mV; the margin
-       at ff_hot is small. Cause found, mend open: the model takes OTA1's gain-bandwidth at the loop
+     - met: 0.85, 0.71, 0.32 and 1.52 mV at tt, ss_cold, ss_hot and ff_hot against 2 mV, with
+       0.48 mV left at ff_hot. Cause of the margin found in the runs of 356af54, mend open: the model takes OTA1's gain-bandwidth at the loop
        gain's unity crossing (15.7 MHz at ff_hot) where its mid band reads 20.4 MHz, and it leaves out
        OTA1's 2.6 pF input capacitance on each summing node. Tried on the CI run's folders outside the
        project, both put int1 within 0.21 mV at every corner. int2's last samples then miss by up to
@@ -317,8 +316,8 @@ commit 1d28119) unless it names another run.
        merged into one kit instance (lahmon/fingers.py); a whole-modulator run takes about half the
        time. The table of core-minutes per configuration and bench is in the design document.
      - the core-minutes of the CI run that the README names
-     - met: 191 core-minutes, 28.5 minutes on 8 cores, with the macro's runs and checks; the table is
-       in the design document (Run time)
+     - met: 143 core-minutes, 21.5 minutes on 8 cores, with the macro's runs and checks (191 in the
+       slowest run, of 1d28119); the table is in the design document (Run time)
    * - Z4
      - signoff/pending called the decimator and the temperature front end later work of the
        specification.
@@ -353,6 +352,11 @@ commit 1d28119) unless it names another run.
        supply and reference straps and edge pins, and writes GDS and LEF; signoff/macro.toml holds it
        to DRC, LVS, pex and the LEF check and runs macro_dc at every corner.
      - macro_density at every corner; the planted fault dac2_crossed_like_dac1 (lvs)
-     - met: DRC, LVS, pex and LEF pass; macro_density -0.31 %FS at every corner; the fault is caught
-       by LVS
-
+     - met: DRC, LVS, pex and LEF pass; macro_density -0.31 %FS to +0.47 %FS, one count apart; the
+       fault is caught by LVS
+   * - C1
+     - OTA1's CMFB loop read 44.0° at ff_hot with its integrator whole; the bench held the gates.
+     - blocks a row
+     - Gates free, CMFB cut at its sense gate; RE 400 kΩ to 600 kΩ.
+     - ota1_cm_pm, ota2_cm_pm
+     - met: 53.3° at ff_hot

@@ -42,12 +42,11 @@ Each pin's side and position on the drawn macro is in the pin map under Results,
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 1d28119 with an empty HOME and a copy
-of shared/ beside it, on 2026-12-24, which took 28.5 minutes on 8 cores and 191 core-minutes (188.3
-user plus 2.4 sys) with nothing else running (signoff 1.6c), within the 220 allowed. A second
-clean-clone run, of commit 356af54 (two review mends to lahmon/runtime.py and tests/test_pulse.py),
-on another machine of 8 cores, gave the same value in every row of these tables and took 18.7
-minutes and 124 core-minutes (122.2 user plus 2.0 sys). Every
+The figures below come from `.ci/run` on a clean clone of commit 5bd0410 with an empty HOME and a copy
+of shared/ beside it, on 2026-12-25, which took 21.5 minutes on 8 cores and 143 core-minutes (141.5
+user plus 1.8 sys) with nothing else running (signoff 1.6c), within the 220 allowed. The slowest
+clean-clone run so far, of commit 1d28119 on another machine of 8 cores, took 191 core-minutes, and
+the budget is held against that one. Every
 configuration ended `SIGNOFF PASS`: signoff/lahmon.toml with its 57 spec items and its four planted
 faults (rz_standard_vt in the dac_sw drawing, rdac2_unit_doubled in the int2_rc drawing,
 rzlogic_clock_ungated in the rzlogic drawing, trim_kept_bit_inverted in the trim logic);
@@ -64,22 +63,22 @@ decimator and the temperature front end).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| SNDR at -6 dBFS in 7.8125 kHz, Python model with the block parameters simulated at the corner | at least 74 | 78.942 | dB | ss_hot | 78.942 | 80.481 | met |
-| stretch SNDR at -6 dBFS | at least 80 | 78.942 | dB | ss_hot | 78.942 | 80.481 | missed (stretch) |
-| first-integrator input offset after trim, \|mean\|+3 sigma; code chosen at 27 C and 1.8 V | at least -1.5, at most 1.5 | -0.6629 | mV | ff_hot, 3sigma of 30 samples | -0.6629 | 0.56839 | met |
-| stretch offset after trim | at least -0.8, at most 0.8 | -0.6629 | mV | ff_hot, 3sigma of 30 samples | -0.6629 | 0.56839 | met (stretch) |
+| SNDR at -6 dBFS in 7.8125 kHz, Python model with the block parameters simulated at the corner | at least 74 | 78.953 | dB | ss_hot | 78.953 | 80.501 | met |
+| stretch SNDR at -6 dBFS | at least 80 | 78.953 | dB | ss_hot | 78.953 | 80.501 | missed (stretch) |
+| first-integrator input offset after trim, \|mean\|+3 sigma; code chosen at 27 C and 1.8 V | at least -1.5, at most 1.5 | -0.66285 | mV | ff_hot, 3sigma of 30 samples | -0.66285 | 0.56836 | met |
+| stretch offset after trim | at least -0.8, at most 0.8 | -0.66285 | mV | ff_hot, 3sigma of 30 samples | -0.66285 | 0.56836 | met (stretch) |
 | first-integrator input offset before trim, reported | no limit | -3.0078 | mV | tt, 3sigma of 30 samples | -3.0454 | 3.5197 | measured (stretch) |
-| first OTA DC gain with its real load | at least 60 | 69.62 | dB | ff_hot | 69.62 | 71.582 | met |
-| first OTA unity-gain bandwidth with its real load | at least 12 | 13.033 | MHz | ss_hot | 13.033 | 15.924 | met |
-| whole modulator on transistors: ones-density error, 256 clocks after 32 settling clocks | at least -2, at most 2 | -0.78125 | %FS | ff_hot vin_fs=0.5 | -0.78125 | 0 | met |
-| supply and reference power of the whole modulator | at most 1.2 | 0.30566 | mW | tt vin_fs=0.0 | 0.30563 | 0.30566 | met |
-| model minus transistors, same DC ones-density | at least -1.6, at most 1.6 | 0 | %FS | tt vin_fs=0.3 | 0 | 0 | met |
-| whole modulator on transistors: fitted amplitude of a -6 dBFS sine at fs/256 | at least -2, at most 2 | -0.097285 | %FS | tt | -0.097285 | -0.097285 | met |
-| from the start of the supply ramp until both integrators' output common modes settle within 10 mV | at most 8 | 4.5005 | us | ff_hot vin_fs=0.0 | 3.5005 | 4.5005 | met |
-| first integrator's differential loop phase margin | at least 45 | 52.865 | deg | ff_hot | 52.865 | 64.122 | met |
-| first OTA's common-mode loop phase margin | at least 45 | 56.612 | deg | ff_hot | 56.612 | 68.127 | met |
-| second integrator's differential loop phase margin | at least 45 | 59.144 | deg | ff_hot | 59.144 | 76.272 | met |
-| second OTA's common-mode loop phase margin | at least 45 | 69.405 | deg | ff_hot | 69.405 | 77.612 | met |
+| first OTA DC gain with its real load | at least 60 | 69.642 | dB | ff_hot | 69.642 | 71.582 | met |
+| first OTA unity-gain bandwidth with its real load | at least 12 | 13.032 | MHz | ss_hot | 13.032 | 15.912 | met |
+| whole modulator on transistors: ones-density error, 256 clocks after 32 settling clocks | at least -2, at most 2 | 0.78125 | %FS | ss_cold vin_fs=-0.5 | -0.78125 | 0.78125 | met |
+| supply and reference power of the whole modulator | at most 1.2 | 0.30566 | mW | tt vin_fs=0.0 | 0.30564 | 0.30566 | met |
+| model minus transistors, same DC ones-density | at least -1.6, at most 1.6 | 0.78125 | %FS | ss_hot vin_fs=0.3 | 0 | 0.78125 | met |
+| whole modulator on transistors: fitted amplitude of a -6 dBFS sine at fs/256 | at least -2, at most 2 | -0.091775 | %FS | tt | -0.091775 | -0.091775 | met |
+| from the start of the supply ramp until both integrators' output common modes settle within 10 mV | at most 8 | 4.5005 | us | ss_cold vin_fs=0.0 | 3.5005 | 4.5005 | met |
+| first integrator's differential loop phase margin | at least 45 | 52.89 | deg | ff_hot | 52.89 | 64.123 | met |
+| first OTA's common-mode loop phase margin | at least 45 | 53.298 | deg | ff_hot | 53.298 | 60.34 | met |
+| second integrator's differential loop phase margin | at least 45 | 59.154 | deg | ff_hot | 59.154 | 76.288 | met |
+| second OTA's common-mode loop phase margin | at least 45 | 59.216 | deg | ff_hot | 59.216 | 67.043 | met |
 | self-checking trim search bench around the modulator model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing and DRC violations of the trim logic | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -88,22 +87,22 @@ decimator and the temperature front end).
 | counted clocks at which dout differs from the polarity of the DAC pulse that follows (X2) | at most 0 | 0 |  | tt vin_fs=-0.5 | 0 | 0 | met |
 | clocks from the input's return until both integrators' differential outputs stay within 0.5 V | at most 64 | 37 | clocks | tt | 34 | 37 | met |
 | ones-density error at 0.3 FS over 256 clocks counted from the 64th clock after the return | at least -2, at most 2 | 0.46875 | %FS | ss_cold | -0.3125 | 0.46875 | met |
-| current from vdd, vrefp and vrefn together in power-down, clk running at 2 MHz | at most 1 | 0.34663 | uA | ff_hot vin_fs=0.3 | 0.0090165 | 0.34663 | met |
+| current from vdd, vrefp and vrefn together in power-down, clk running at 2 MHz | at most 1 | 0.34665 | uA | ff_hot vin_fs=0.3 | 0.0090367 | 0.34665 | met |
 | from the fall of pd until both integrators' output common modes settle within 10 mV | at most 8 | 4.3755 | us | ss_cold vin_fs=0.3 | 2.8755 | 4.3755 | met |
-| ones-density error at 0.3 FS, 256 clocks after 32 that follow the fall of pd | at least -2, at most 2 | -0.3125 | %FS | tt vin_fs=0.3 | -0.3125 | -0.3125 | met |
-| int1 and int2 for one DAC pulse over the 8 clocks after it, transistors against the loop model, worst difference | at most 2 | 1.9483 | mV | ff_hot vin_fs=0.3 | 0.41812 | 1.9483 | met |
+| ones-density error at 0.3 FS, 256 clocks after 32 that follow the fall of pd | at least -2, at most 2 | 0.46875 | %FS | ff_hot vin_fs=0.3 | -0.3125 | 0.46875 | met |
+| int1 and int2 for one DAC pulse over the 8 clocks after it, transistors against the loop model, worst difference | at most 2 | 1.5212 | mV | ff_hot vin_fs=0.3 | 0.31509 | 1.5212 | met |
 | OTA1 tail Vds - Vdsat, nfet_01v8_lvt pair at 0.9 V (R2) | at least 0.1 | 0.29794 | V | ss_cold | 0.29794 | 0.38427 | met |
 | OTA2 tail Vds - Vdsat (R2) | at least 0.1 | 0.26903 | V | ss_cold | 0.26903 | 0.3639 | met |
 | OTA1 supply current including its 5 uA ibias | at most 120 | 113.12 | uA | tt | 113.12 | 113.12 | met |
 | OTA2 supply current including its 5 uA ibias | at most 50 | 46.559 | uA | tt | 46.559 | 46.559 | met |
 | OTA2 gain with its real load | at least 50 | 65.472 | dB | ff_hot | 65.472 | 67.197 | met |
-| OTA2 unity-gain frequency with its real load | at least 8 | 8.7028 | MHz | ss_hot | 8.7028 | 11.101 | met |
-| first integrator's differential loop gain margin | at least 6 | 9.2865 | dB | ss_cold | 9.2865 | 10.408 | met |
-| second integrator's differential loop gain margin | at least 10 | 13.536 | dB | ff_hot | 13.536 | 28.113 | met |
-| loop through Ci1, the summing nodes and the pair's tail, with the CMFB working | at most -10 | -12.692 | dB | ff_hot | -15.155 | -12.692 | met |
-| loop through Ci2, the summing nodes and the pair's tail, with the CMFB working | at most -10 | -14.961 | dB | ff_hot | -17.058 | -14.961 | met |
-| supply ripple at 1 kHz referred to the input, every mismatch sample | at least 60 | 88.181 | dB | tt sample 3 | 88.181 | 102.99 | met |
-| supply ripple at 1 kHz referred to the input, drawn integrator 1 without mismatch | at least 60 | 100.56 | dB | ss_cold | 100.56 | 104.61 | met |
+| OTA2 unity-gain frequency with its real load | at least 8 | 8.7034 | MHz | ss_hot | 8.7034 | 11.102 | met |
+| first integrator's differential loop gain margin | at least 6 | 9.3006 | dB | ss_cold | 9.3006 | 10.406 | met |
+| second integrator's differential loop gain margin | at least 10 | 13.534 | dB | ff_hot | 13.534 | 28.103 | met |
+| loop through Ci1, the summing nodes and the pair's tail, with the CMFB working | at most -10 | -13.722 | dB | ff_hot | -15.406 | -13.722 | met |
+| loop through Ci2, the summing nodes and the pair's tail, with the CMFB working | at most -10 | -14.96 | dB | ff_hot | -17.056 | -14.96 | met |
+| supply ripple at 1 kHz referred to the input, every mismatch sample | at least 60 | 88.173 | dB | tt sample 3 | 88.173 | 102.97 | met |
+| supply ripple at 1 kHz referred to the input, drawn integrator 1 without mismatch | at least 60 | 100.61 | dB | ss_cold | 100.61 | 104.58 | met |
 | offset change for one code step at 27 C and 1.8 V; positive means the ones density rises with the code | at least 0.4, at most 0.6 | 0.5192 | mV | tt | 0.5191 | 0.5192 | met |
 | the same step at the corner's own temperature and supply, 20 % drift budget (R5, R8) | at least 0.4, at most 0.6 | 0.5837 | mV | ff_hot | 0.4531 | 0.5837 | met |
 | worst reference switch on-resistance, 10 mV from its own reference | at most 200 | 131.76 | ohm | ss_hot | 91.46 | 131.76 | met |
@@ -129,13 +128,13 @@ The drawn first integrator alone (signoff/integ1.toml, every cell extracted):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| first OTA DC gain, extracted ota1 with the extracted int1_rc as its load, at every corner | at least 60 | 70.222 | dB | ff_hot | 70.222 | 72.12 | met |
+| first OTA DC gain, extracted ota1 with the extracted int1_rc as its load, at every corner | at least 60 | 70.241 | dB | ff_hot | 70.241 | 72.12 | met |
 
 The drawn second integrator alone (signoff/integ2.toml):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| second integrator's differential loop phase margin, extracted ota2 in the extracted int2_rc alone, at every corner | at least 45 | 59.327 | deg | ff_hot | 59.327 | 76.42 | met |
+| second integrator's differential loop phase margin, extracted ota2 in the extracted int2_rc alone, at every corner | at least 45 | 59.338 | deg | ff_hot | 59.338 | 76.435 | met |
 
 The drawn DAC switches alone (signoff/dac.toml):
 
@@ -160,22 +159,26 @@ The whole drawn macro (signoff/macro.toml):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole modulator as one extracted macro: ones-density error at 0.3 FS over 256 clocks after 32 settling clocks | at least -2, at most 2 | -0.3125 | %FS | tt | -0.3125 | -0.3125 | met |
+| whole modulator as one extracted macro: ones-density error at 0.3 FS over 256 clocks after 32 settling clocks | at least -2, at most 2 | 0.46875 | %FS | tt | -0.3125 | 0.46875 | met |
 
 The ones-density runs of that run gave these errors (%FS, one count in 256 is 0.78 %FS):
 
 | Corner | -0.5 FS | 0 FS | +0.5 FS |
 |---|---|---|---|
 | tt | 0.00 | 0.00 | 0.00 |
-| ss_cold | 0.00 | 0.00 | 0.00 |
+| ss_cold | 0.78 | 0.00 | 0.00 |
 | ss_hot | 0.00 | 0.00 | 0.00 |
-| ff_hot | 0.00 | 0.00 | -0.78 |
+| ff_hot | -0.78 | 0.00 | 0.00 |
 
-The stretch rows: the SNDR reads 78.9 dB at worst (ss_hot) against 80 dB, missed, and the offset
-after trim 0.66 mV against 0.8 mV, met. The row pulse_response is met with little margin at ff_hot
-(1.95 mV against 2 mV; design document, Pulse response). The run's time per configuration and bench
-is in the design document (Run time): the 12 mod_dc runs took 45 core-minutes, the offset bench 23,
-the agree bench 22, mod_overload 21, the model bench 20 and the macro's four runs 23.
+Each OTA's common-mode loop is measured with its integrator whole: the CMFB loop is cut at the gate
+of its sense device, and the OTA's gates stay on the summing nodes, so the loop through Ci, the
+summing nodes and the pair's tail stays closed inside it. OTA1 keeps 53.3° at ff_hot and OTA2 59.2°.
+
+The stretch rows: the SNDR reads 79.0 dB at worst (ss_hot) against 80 dB, missed, and the offset
+after trim 0.66 mV against 0.8 mV, met. The row pulse_response reads 1.52 mV at worst (ff_hot)
+against 2 mV (design document, Pulse response). The run's time per configuration and bench is in the
+design document (Run time): the 12 mod_dc runs took 32 core-minutes, the offset bench 18,
+mod_overload 17, the agree bench 16, the model bench 14 and the macro's four runs 16.
 
 The crossings of the ranges, run once outside CI, are in doc/crossings.rst (commit 16193b9, before the
 power-down and the drawing of the other leaves).
