@@ -28,7 +28,8 @@ Pins
      - DAC references, 1.4 V and 0.4 V, from low-impedance host buffers
    * - ibias
      - analog input
-     - 5 µA sourced into the pin; an open pin in power-down, so the host's source must tolerate it
+     - 5 µA sourced into the pin; an open pin in power-down and while the supply ramps, so the
+       host's source must tolerate it and must not drive the pin above vdd
    * - clk
      - digital input
      - 2 MHz, 50 % duty
@@ -122,8 +123,9 @@ Power-down and overload
 In the CI run of commit 5bd0410, with every leaf extracted: with pd high, every bias current is off
 and the DACs rest in their return-to-zero state, so the current from vdd, vrefp and vrefn together
 is leakage, at most 0.35 µA (ff, 85 °C, 1.98 V) with the clock running at 2 MHz. vcm rises to vrefp, the integrators' outputs are held at vss and dout is low.
-After pd falls, both integrators' output common modes settle within 10 mV in 4.4 µs at most (ss,
--40 °C), and the ones density of the 256 clocks after 32 that follow is within 0.47 %FS at 0.3 FS.
+After pd falls, both integrators' output common modes, each averaged over a clock period, settle
+within 10 mV in 4.4 µs at most (ss, -40 °C), and the ones density of the 256 clocks after 32 that
+follow is within 0.47 %FS at 0.3 FS.
 
 An input beyond full scale does not upset the loop. After +1.25 FS for 64 clocks and -1.25 FS for 64
 clocks, both integrators are back within ±0.5 V differential 37 clocks at most after the input
@@ -154,7 +156,10 @@ all eight leaves are their extracted layouts, with the wiring between them from 
 extraction, and the row macro_density runs the whole extracted macro. The offset rows give
 |mean| + 3σ of 30 mismatch samples as the bounds mean - 3σ and mean + 3σ. Each OTA's common-mode
 loop phase margin is read with its integrator whole, the CMFB loop cut at the gate of its sense
-device and the OTA's gates on the summing nodes. The logic rows come from
+device and the OTA's gates on the summing nodes. The start-up and wake-up rows average each
+integrator's output common mode over each clock period, because the second integrator's common mode
+carries a ripple of tens of millivolts at the clock rate (39 mV peak to peak at tt, CI run of commit
+5bd0410) and on the raw waveform never stays within 10 mV. The logic rows come from
 Icarus and the OpenROAD flow, not from a corner. The noise figures inside the model are estimates from
 .noise, because ngspice's devices are silent in transient.
 

@@ -360,3 +360,11 @@ commit 5bd0410) unless it names another run.
      - Gates free, CMFB cut at its sense gate; RE 400 kΩ to 600 kΩ.
      - ota1_cm_pm, ota2_cm_pm
      - met: 53.3° at ff_hot
+   * - U1
+     - On the raw waveform start-up and wake-up never settle; no document bounds the ibias
+       voltage.
+     - documentation
+     - README and datasheet say each common mode is averaged over a clock period, and ibias stays
+       at or below vdd.
+     - datasheet, README
+     - done

@@ -32,7 +32,7 @@ doc/design_notes.rst.
 | vdd, vss | supply | 1.62 V to 1.98 V |
 | vinp, vinn | input | ±1 V differential full scale around 0.9 V |
 | vrefp, vrefn | input | DAC references, 1.4 V and 0.4 V from the host |
-| ibias | input | 5 µA from the host, sourced into the pin; an open pin in power-down |
+| ibias | input | 5 µA from the host, sourced into the pin; an open pin in power-down and while the supply ramps, which the host's source must not drive above vdd |
 | clk | input | 2 MHz, 50 % duty |
 | trim4 … trim0 | input | static offset code, offset binary, code 16 gives no correction |
 | pd | input | power-down, 1.8 V CMOS, high = off |
@@ -173,6 +173,12 @@ The ones-density runs of that run gave these errors (%FS, one count in 256 is 0.
 Each OTA's common-mode loop is measured with its integrator whole: the CMFB loop is cut at the gate
 of its sense device, and the OTA's gates stay on the summing nodes, so the loop through Ci, the
 summing nodes and the pair's tail stays closed inside it. OTA1 keeps 53.3° at ff_hot and OTA2 59.2°.
+
+The start-up and wake-up rows average each integrator's output common mode over each clock period,
+and read the end of the last period whose mean lies more than 10 mV from the mean over the counted
+window. The second integrator's common mode carries a ripple of tens of millivolts at the clock rate
+(39 mV peak to peak at tt in mod_dc's trace of the run above), so on the raw waveform it never stays
+within 10 mV.
 
 The stretch rows: the SNDR reads 79.0 dB at worst (ss_hot) against 80 dB, missed, and the offset
 after trim 0.66 mV against 0.8 mV, met. The row pulse_response reads 1.52 mV at worst (ff_hot)
